@@ -1,0 +1,31 @@
+Whole converter, 32 DC levels at 0.5 MS/s
+.param tclk=2u warm=6 slow=1
+.include benches/converter.inc
+.csparam tclk={tclk}
+.csparam warm={warm}
+.csparam vddv={vdd}
+.save v(code) i(vvdd) i(vvrefp) i(vvrefn) i(vvcm)
+
+.control
+set num_threads=1
+let tstop = (warm+37)*tclk
+tran 4n $&tstop
+
+* power over the 32 conversions
+let supplies = -(vddv*i(vvdd) + 1.2*i(vvrefp) + 0.6*i(vvrefn) + 0.9*i(vvcm))
+let from = warm*tclk
+let to = (warm+32)*tclk
+meas tran power_avg avg supplies from=$&from to=$&to
+let power_uw = power_avg*1e6
+echo "power_uw = $&power_uw"
+
+* code of each level, read a clock after it is registered
+let k = 0
+while k < 32
+  let at = (warm+k+5)*tclk
+  meas tran code_now find v(code) at=$&at
+  echo "sample $&k code $&code_now"
+  let k = k + 1
+end
+.endc
+.end

@@ -1,0 +1,23 @@
+* Amplifier 1 with stages 1 and 2
+.subckt core vinp vinn outp outn hi1 lo1 hi2 lo2 vrefp vrefn vcm ib p1 p1b p2 p2b p1a p1ab p2a p2ab pg pgb vdd vss
+
+* shared amplifier, summing nodes sump = inn and sumn = inp
+xamp sumn sump outp outn vcm ib p1 p1b p2 p2b pg pgb vdd vss ota
+
+* stage 1 samples the input during p1 and amplifies during p2
+xstage1 vinp vinn sump sumn outp outn hi1 lo1 p1 p1b p1a p1ab p2 p2b vrefp vrefn vcm vdd vss mdac_a
+
+* stage 2 samples stage 1 during p2 and amplifies during p1
+xstage2 outp outn sump sumn outp outn hi2 lo2 p2 p2b p2a p2ab p1 p1b vrefp vrefn vcm vdd vss mdac
+
+* gap reset, so each phase starts from zero
+xgapi sump sumn pg pgb vdd vss tgate
+xgapo1 outp outn pg pgb vdd vss tgate
+xgapo2 outp outn pg pgb vdd vss tgate
+
+* wire estimates
+cwsp sump vss 8f
+cwsn sumn vss 8f
+cwop outp vss 25f
+cwon outn vss 25f
+.ends core
