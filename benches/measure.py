@@ -29,7 +29,10 @@ def parse_codes(text):
         if not match:
             raise MeasureError(f"unreadable sample line: {line!r}")
         index = int(match.group(1))
-        value = float(match.group(2))
+        try:
+            value = float(match.group(2))
+        except ValueError:
+            raise MeasureError(f"unreadable code in {line!r}") from None
         if not math.isfinite(value):
             raise MeasureError(f"sample {index} is not finite")
         code = round(value)

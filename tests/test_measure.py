@@ -54,6 +54,11 @@ class CodeErrorTest(unittest.TestCase):
         with self.assertRaises(measure.MeasureError):
             measure.parse_codes(text)
 
+    def test_garbled_code_fails(self):
+        text = code_log(measure.level_codes()).replace("sample 9 code 74.000000", "sample 9 code 7x4")
+        with self.assertRaises(measure.MeasureError):
+            measure.parse_codes(text)
+
     def test_half_level_fails(self):
         codes = [float(c) for c in measure.level_codes()]
         codes[2] += 0.5

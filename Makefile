@@ -1,0 +1,43 @@
+# teapipe
+
+PYTHON ?= python3
+CONFIGS := $(wildcard signoff/teapipe*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+COSIM := build/cosim/correct.vvp
+RTL := rtl/teapipe_correct.sv
+SIM_DIR := build/signoff/teapipe.sim
+
+.PHONY: all convert cosim levels unit test signoff clean
+
+all: convert
+
+# main job: the 32-level conversion at typical
+convert: $(COSIM)
+	signoff sim signoff/teapipe.toml convert --corner tt
+	$(PYTHON) benches/convert_post.py $(SIM_DIR).convert/spec/convert/tt/run.log
+
+cosim: $(COSIM)
+
+$(COSIM): benches/correct_cosim.sv $(RTL)
+	@mkdir -p $(dir $@)
+	iverilog -g2012 -o $@ benches/correct_cosim.sv $(RTL)
+
+# regenerate the sweep levels
+levels:
+	$(PYTHON) scripts/levels.py benches/levels.inc
+
+unit:
+	$(PYTHON) -m unittest discover -s tests -p 'test_*.py' -v
+
+signoff: $(COSIM)
+	@for config in $(CONFIGS); do \
+	  echo "== signoff run $$config"; \
+	  signoff run $$config || exit 1; \
+	done
+
+test: $(COSIM) unit signoff
+	@echo "== signoff/pending"
+	@cat signoff/pending
+
+clean:
+	rm -rf build
