@@ -35,6 +35,14 @@ xclk1 clk_src 0 0 vddclk vddclk clk_mid sky130_fd_sc_hd__inv_2
 xclk2 clk_mid 0 0 vddclk vddclk clk sky130_fd_sc_hd__inv_2
 vslow slow 0 0
 
+* analog top and the levels between it and the leaf cells
+.include netlist/mdac.spice
+.include netlist/mdac_a.spice
+.include netlist/core.spice
+.include netlist/pair.spice
+.include netlist/flash.spice
+.include netlist/pipeline.spice
+
 * whole converter, so amplifier 1 carries its real load
 xadc vinp vinn vrefp vrefn vcm clk slow b0 b1 b2 b3 b4 b5 b6 b7 b8 b9 b10 b11 b12 b13 b14 vdd 0 pipeline
 
@@ -50,15 +58,18 @@ tran 1n $&tstop
 
 * residue at the end of stage 1's amplify phase, when p2a opens stage 2
 let half = vddv/2
+let vin_diff = v(vinp) - v(vinn)
+let res_diff = v(xadc.res1p) - v(xadc.res1n)
+let ref_diff = v(vrefp) - v(vrefn)
 foreach k 1 3 5 7
   let sampled = (warm+$k+1)*tclk
   let after = sampled+10n
-  meas tran vin find v(vinp,vinn) at=$&sampled
+  meas tran vin find vin_diff at=$&sampled
   meas tran tend when v(xadc.p2a)=$&half fall=1 td=$&after
-  meas tran vres find v(xadc.res1p,xadc.res1n) at=$&tend
+  meas tran vres find res_diff at=$&tend
   meas tran hi find v(xadc.hi1) at=$&tend
   meas tran lo find v(xadc.lo1) at=$&tend
-  meas tran vref find v(vrefp,vrefn) at=$&tend
+  meas tran vref find ref_diff at=$&tend
   echo "residue $k vin=$&vin vres=$&vres hi=$&hi lo=$&lo vref=$&vref vdd=$&vddv"
 end
 .endc

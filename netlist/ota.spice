@@ -1,0 +1,93 @@
+* Shared amplifier
+.subckt ota inp inn outp outn vcm ib p1 p1b p2 p2b pg pgb vdd vss
+
+* Fully differential two-stage Miller OTA: low-Vt NMOS input pair, PMOS common-source
+* second stage, triode-device nulling resistor, switched-capacitor output CMFB refreshed
+* in both phases, first-stage common mode held by its own loop
+
+* Bias termination
+* Every current below is mirrored from this gate, so the slow mode scales the whole amplifier.
+xbias ib ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
+
+* Input pair
+* low Vt keeps the tail above 200 mV at ss_cold; 10/0.5 sits in weak inversion for gm/Id
+xina d1a inp tail vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 as=2.9 ad=2.9 ps=20.58 pd=20.58
+xinb d1b inn tail vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 as=2.9 ad=2.9 ps=20.58 pd=20.58
+* 2x the bias diode, 10 uA
+xtail tail ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
+
+* First-stage loads
+* 2.5x the CMFB diode, 5 uA each
+xlda d1a pld vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=1 as=1.45 ad=1.45 ps=10.58 pd=10.58
+xldb d1b pld vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=1 as=1.45 ad=1.45 ps=10.58 pd=10.58
+
+* First-stage common-mode loop
+* The sense pair compares the mean of d1a and d1b with x, the gate voltage at which the
+* second stage carries its design current.
+xsna vdd d1a ctail vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xsnb vdd d1b ctail vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+* twice one sense device, so the loop balances at d1 = x
+xsref pld x ctail vss sky130_fd_pr__nfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+* 0.8x the bias diode, 4 uA
+xctail ctail ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xcdio pld pld vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.5 l=1 as=0.725 ad=0.725 ps=5.58 pd=5.58
+
+* Second-stage replica
+* xrep runs at the current density of xouta, so x is the second stage's gate voltage.
+xrep x x vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.22 l=0.5 as=0.644 ad=0.644 ps=5.02 pd=5.02
+* same overdrive as xouta, one Vsg below x; its gate voltage biases the nulling devices
+xzrep y y x vdd sky130_fd_pr__pfet_01v8_lvt w=1.55 l=0.35 as=0.45 ad=0.45 ps=3.68 pd=3.68
+* 0.4x the bias diode, 2 uA
+xrsink y ib vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=2 as=0.232 ad=0.232 ps=2.18 pd=2.18
+
+* Second stage
+* 20/0.5 at 18 uA, moderate inversion
+xouta outp d1a vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 as=5.8 ad=5.8 ps=40.58 pd=40.58
+xoutb outn d1b vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 as=5.8 ad=5.8 ps=40.58 pd=40.58
+* 3.6x the bias diode at cmc = ib, 18 uA; L=2 for gain
+xsinka outp cmc vss vss sky130_fd_pr__nfet_01v8 w=7.2 l=2 as=2.088 ad=2.088 ps=14.98 pd=14.98
+xsinkb outn cmc vss vss sky130_fd_pr__nfet_01v8 w=7.2 l=2 as=2.088 ad=2.088 ps=14.98 pd=14.98
+
+* Miller compensation
+* The nulling device has the Vsg of xzrep, whose overdrive matches xouta's, so its
+* resistance follows 1/gm of the second stage in both modes (about 2/gm2 at W/L = 20).
+xnula d1a y za vdd sky130_fd_pr__pfet_01v8_lvt w=7 l=0.35 as=2.03 ad=2.03 ps=14.58 pd=14.58
+xnulb d1b y zb vdd sky130_fd_pr__pfet_01v8_lvt w=7 l=0.35 as=2.03 ad=2.03 ps=14.58 pd=14.58
+* 300 fF
+xcca za outp sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
+xccb zb outn sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
+
+* Gap reset of the first stage
+* Without it the Miller capacitors keep the last residue and drive the output back to it.
+xgap d1a d1b pg pgb vdd vss tgate
+
+* Output CMFB, sensing capacitors
+* 50 fF each
+xcmp outp cmc sky130_fd_pr__cap_mim_m3_1 w=4.7 l=4.7
+xcmn outn cmc sky130_fd_pr__cap_mim_m3_1 w=4.7 l=4.7
+
+* Output CMFB, set a: refreshed to vcm and ib during p1, on the outputs during p2
+* 25 fF each
+xcap ap bp sky130_fd_pr__cap_mim_m3_1 w=3.3 l=3.3
+xcan an bn sky130_fd_pr__cap_mim_m3_1 w=3.3 l=3.3
+xrap ap vcm p1 p1b vdd vss tgate
+xrbp bp ib p1 p1b vdd vss tgate
+xran an vcm p1 p1b vdd vss tgate
+xrbn bn ib p1 p1b vdd vss tgate
+xoap ap outp p2 p2b vdd vss tgate
+xobp bp cmc p2 p2b vdd vss tgate
+xoan an outn p2 p2b vdd vss tgate
+xobn bn cmc p2 p2b vdd vss tgate
+
+* Output CMFB, set b: refreshed during p2, on the outputs during p1
+xcbp cp dp sky130_fd_pr__cap_mim_m3_1 w=3.3 l=3.3
+xcbn cn dn sky130_fd_pr__cap_mim_m3_1 w=3.3 l=3.3
+xrcp cp vcm p2 p2b vdd vss tgate
+xrdp dp ib p2 p2b vdd vss tgate
+xrcn cn vcm p2 p2b vdd vss tgate
+xrdn dn ib p2 p2b vdd vss tgate
+xocp cp outp p1 p1b vdd vss tgate
+xodp dp cmc p1 p1b vdd vss tgate
+xocn cn outn p1 p1b vdd vss tgate
+xodn dn cmc p1 p1b vdd vss tgate
+.ends ota
