@@ -211,37 +211,45 @@ xlc2_6 mid mid p2ab vdd vdd 0 tgate
 .control
 set num_threads=1
 save p1 p2 p1a p2a pg vdd i(vsup)
-tran 20p 1100n
+tran 0.2n 850n
 
 * Threshold at half the supply
 meas tran vsupply find v(vdd) at=1n
 let half = vsupply / 2
 
-* Gap 2 to 1 after 870 ns, gap 1 to 2 after 1000 ns
-meas tran g12 trig v(p1) val=$&half fall=1 td=1000n targ v(p2) val=$&half rise=1 td=1000n
-meas tran g21 trig v(p2) val=$&half fall=1 td=870n targ v(p1) val=$&half rise=1 td=870n
+* Gap 2 to 1 after 620 ns, gap 1 to 2 after 750 ns
+meas tran g12 trig v(p1) val=$&half fall=1 td=750n targ v(p2) val=$&half rise=1 td=750n
+meas tran g21 trig v(p2) val=$&half fall=1 td=620n targ v(p1) val=$&half rise=1 td=620n
 let gap12 = g12 * 1e9
 let gap21 = g21 * 1e9
 echo "gap12_ns = $&gap12"
 echo "gap21_ns = $&gap21"
+let gapmin = min(gap12, gap21)
+let gapmax = max(gap12, gap21)
+echo "gap_min_ns = $&gapmin"
+echo "gap_max_ns = $&gapmax"
 
 * Lead of the advanced phases
-meas tran l1 trig v(p1a) val=$&half fall=1 td=1000n targ v(p1) val=$&half fall=1 td=1000n
-meas tran l2 trig v(p2a) val=$&half fall=1 td=870n targ v(p2) val=$&half fall=1 td=870n
+meas tran l1 trig v(p1a) val=$&half fall=1 td=750n targ v(p1) val=$&half fall=1 td=750n
+meas tran l2 trig v(p2a) val=$&half fall=1 td=620n targ v(p2) val=$&half fall=1 td=620n
 let lead1 = l1 * 1e9
 let lead2 = l2 * 1e9
 echo "lead1_ns = $&lead1"
 echo "lead2_ns = $&lead2"
+let leadmin = min(lead1, lead2)
+let leadmax = max(lead1, lead2)
+echo "lead_min_ns = $&leadmin"
+echo "lead_max_ns = $&leadmax"
 
 * Gap reset pulses and their margins to the phases
-meas tran tp1f when v(p1)=$&half fall=1 td=1000n
-meas tran tp2r when v(p2)=$&half rise=1 td=1000n
-meas tran tp2f when v(p2)=$&half fall=1 td=870n
-meas tran tp1r when v(p1)=$&half rise=1 td=870n
-meas tran tgr12 when v(pg)=$&half rise=1 td=1000n
-meas tran tgf12 when v(pg)=$&half fall=1 td=1000n
-meas tran tgr21 when v(pg)=$&half rise=1 td=870n
-meas tran tgf21 when v(pg)=$&half fall=1 td=870n
+meas tran tp1f when v(p1)=$&half fall=1 td=750n
+meas tran tp2r when v(p2)=$&half rise=1 td=750n
+meas tran tp2f when v(p2)=$&half fall=1 td=620n
+meas tran tp1r when v(p1)=$&half rise=1 td=620n
+meas tran tgr12 when v(pg)=$&half rise=1 td=750n
+meas tran tgf12 when v(pg)=$&half fall=1 td=750n
+meas tran tgr21 when v(pg)=$&half rise=1 td=620n
+meas tran tgf21 when v(pg)=$&half fall=1 td=620n
 let width = min(tgf12 - tgr12, tgf21 - tgr21)
 let pgw = width * 1e9
 echo "pg_ns = $&pgw"
@@ -251,7 +259,7 @@ echo "pg_margin_ns = $&pgm"
 
 * Supply power over two whole periods
 let psup = -v(vdd) * i(vsup)
-meas tran pavg avg psup from=600n to=1100n
+meas tran pavg avg psup from=350n to=850n
 let power = pavg * 1e6
 echo "power_uw = $&power"
 .endc
