@@ -7,7 +7,7 @@ COSIM := build/cosim/correct.vvp
 RTL := rtl/teapipe_correct.sv
 SIM_DIR := build/signoff/teapipe.sim
 
-.PHONY: all convert cosim levels unit test signoff clean
+.PHONY: all convert cosim levels ota-probe unit test signoff clean
 
 all: convert
 
@@ -25,6 +25,10 @@ $(COSIM): benches/correct_cosim.sv $(RTL)
 # regenerate the sweep levels
 levels:
 	$(PYTHON) scripts/levels.py benches/levels.inc
+
+# regenerate the stability bench's probed amplifier copy after changing ota.spice
+ota-probe:
+	$(PYTHON) scripts/ota_probe.py netlist/ota.spice benches/ota_probe.inc
 
 unit:
 	$(PYTHON) -m unittest discover -s tests -p 'test_*.py' -v

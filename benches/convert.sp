@@ -1,5 +1,5 @@
 Whole converter, 32 DC levels at 4 MS/s
-.param tclk=250n warm=12 slow=0
+.param tclk=250n warm=8 slow=0
 .include benches/converter.inc
 .csparam tclk={tclk}
 .csparam warm={warm}

@@ -82,3 +82,60 @@ with the fix that the design carries and the check that covers it.
      - The gap reset of R5.
      - Not run yet: a recorded convert run with +-0.65 V levels ahead of
        mid-scale levels, listed as pending.
+
+A second reading of the plan against the specification found four more
+cases. They were worked through by hand. R9 and R10 are covered by the
+residue bench on the whole converter. R11 and R12 concern the model and
+the control logic, which are not built yet, so each stands as a rule in
+this table and as an item on the pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 30 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R9
+     - Inputs +0.6 V then -0.6 V. The gap reset shorts the amplifier's
+       inputs and outputs but not its first-stage outputs, so the Miller
+       capacitors keep the last residue and the second stage drives the
+       output back towards it when the gap ends. Stage 1 then slews 1.2 V
+       instead of 0.6 V.
+     - serious
+     - A gap-reset switch across the first-stage outputs inside the
+       amplifier (``xgap`` in ``ota``), which equalises both plates of the
+       Miller capacitors. Its parasitics are in the stability bench.
+     - ``residue_error`` with a full-scale sample of the opposite residue
+       ahead of each measured sample; ``pm_stage1`` to ``pm_stage6``.
+   * - R10
+     - The residue bench applied only +-150 mV +- 3 mV. Each of these
+       leaves stage 2 at a residue of about 12 mV, so amplifier 1 never
+       entered stage 1's amplify phase from a large residue.
+     - serious
+     - Each measured threshold sample follows a full-scale sample whose
+       stage 2 residue has the opposite sign, and only the threshold
+       samples are judged.
+     - ``residue_error``.
+   * - R11
+     - Sixteen samples of a tone at 511/1024 of fs drift only 5 degrees
+       from two opposite phases, so a tracking delay that changes with
+       signal level is never seen by the fit or by its check.
+     - serious
+     - The model bench is to take its sixteen tracking samples from a
+       full-scale tone at 7/16 of fs, which visits sixteen evenly spaced
+       phases, and keep 511/1024 for the SNDR run.
+     - Not built yet: the model and its bench are on the pending list.
+   * - R12
+     - The clock rate may change while valid is low. A user who changes it
+       late in the 128-cycle count gets about three valid codes that were
+       converted at the old rate with the new bias, and the bias follows
+       ``slow`` before the synchroniser clears valid.
+     - serious
+     - ``slow`` and the clock rate may change only while ``rst_n`` is low,
+       and ``rst_n`` is released once both are stable, so the 128-cycle
+       count covers settling and latency.
+     - Not built yet: the control logic and its bench are on the pending
+       list. The README states the rule.

@@ -4,6 +4,9 @@
 * Fully differential two-stage Miller OTA: low-Vt NMOS input pair, PMOS common-source
 * second stage, triode-device nulling resistor, switched-capacitor output CMFB refreshed
 * in both phases, first-stage common mode held by its own loop
+*
+* Every PMOS is low Vt. A regular-Vt 20/0.5 PMOS needs about 1.2 V of Vsg at ss_cold,
+* which leaves no room for the replica stack under a 1.7 V supply.
 
 * Bias termination
 * Every current below is mirrored from this gate, so the slow mode scales the whole amplifier.
@@ -17,19 +20,24 @@ xinb d1b inn tail vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 as=2.9 ad=2.9 ps=20
 xtail tail ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
 
 * First-stage loads
-* 2.5x the CMFB diode, 5 uA each
-xlda d1a pld vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=1 as=1.45 ad=1.45 ps=10.58 pd=10.58
-xldb d1b pld vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=1 as=1.45 ad=1.45 ps=10.58 pd=10.58
+* two units of xcdio each, 5 uA; equal units keep the 2:1 ratio at every corner
+xlda1 d1a pld vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.5 l=1 as=0.725 ad=0.725 ps=5.58 pd=5.58
+xlda2 d1a pld vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.5 l=1 as=0.725 ad=0.725 ps=5.58 pd=5.58
+xldb1 d1b pld vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.5 l=1 as=0.725 ad=0.725 ps=5.58 pd=5.58
+xldb2 d1b pld vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.5 l=1 as=0.725 ad=0.725 ps=5.58 pd=5.58
 
 * First-stage common-mode loop
 * The sense pair compares the mean of d1a and d1b with x, the gate voltage at which the
 * second stage carries its design current.
-xsna vdd d1a ctail vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xsnb vdd d1b ctail vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-* twice one sense device, so the loop balances at d1 = x
-xsref pld x ctail vss sky130_fd_pr__nfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
-* 0.8x the bias diode, 4 uA
+* low Vt keeps ctail clear of xctail's saturation edge at ss_cold, where d1 is near 1 V
+xsna vdd d1a ctail vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xsnb vdd d1b ctail vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+* two sense units, so the loop balances at d1 = x
+xsref1 pld x ctail vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xsref2 pld x ctail vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+* the bias diode's size, 5 uA, so half of it through xsref feeds xcdio one load unit's current
 xctail ctail ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
+* one load unit, 2.5 uA
 xcdio pld pld vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.5 l=1 as=0.725 ad=0.725 ps=5.58 pd=5.58
 
 * Second-stage replica
@@ -50,9 +58,11 @@ xsinkb outn cmc vss vss sky130_fd_pr__nfet_01v8 w=7.2 l=2 as=2.088 ad=2.088 ps=1
 
 * Miller compensation
 * The nulling device has the Vsg of xzrep, whose overdrive matches xouta's, so its
-* resistance follows 1/gm of the second stage in both modes (about 2/gm2 at W/L = 20).
-xnula d1a y za vdd sky130_fd_pr__pfet_01v8_lvt w=7 l=0.35 as=2.03 ad=2.03 ps=14.58 pd=14.58
-xnulb d1b y zb vdd sky130_fd_pr__pfet_01v8_lvt w=7 l=0.35 as=2.03 ad=2.03 ps=14.58 pd=14.58
+* resistance follows 1/gm of the second stage in both modes. It runs near weak inversion,
+* where the few tens of mV that d1 sits below x raise its resistance several times, so it
+* is 28/0.35: at 7/0.35 the zero fell under the crossover and the loop gain flattened.
+xnula d1a y za vdd sky130_fd_pr__pfet_01v8_lvt w=28 l=0.35 as=8.12 ad=8.12 ps=56.58 pd=56.58
+xnulb d1b y zb vdd sky130_fd_pr__pfet_01v8_lvt w=28 l=0.35 as=8.12 ad=8.12 ps=56.58 pd=56.58
 * 300 fF
 xcca za outp sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
 xccb zb outn sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
