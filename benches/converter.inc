@@ -35,6 +35,9 @@ vslow slow 0 {slow*vdd}
 .include netlist/flash.spice
 .include netlist/pipeline.spice
 
+* KLU solves this netlist about a quarter faster than the default sparse solver
+.options klu
+
 * converter
 xadc vinp vinn vrefp vrefn vcm clk slow b0 b1 b2 b3 b4 b5 b6 b7 b8 b9 b10 b11 b12 b13 b14 vdd 0 pipeline
 

@@ -51,6 +51,9 @@ xadc vinp vinn vrefp vrefn vcm clk slow b0 b1 b2 b3 b4 b5 b6 b7 b8 b9 b10 b11 b1
 .csparam vddv={vdd}
 .save v(vinp) v(vinn) v(vrefp) v(vrefn) v(xadc.res1p) v(xadc.res1n) v(xadc.p2a) v(xadc.hi1) v(xadc.lo1)
 
+* KLU solves this netlist about a quarter faster than the default sparse solver
+.options klu
+
 .control
 set num_threads=1
 let tstop = (warm+9)*tclk

@@ -1,12 +1,24 @@
 * Dual-pair StrongARM comparator with NAND SR latch
 .subckt comparator inp inn refp refn clk hi lo bit vdd vss
 
+* Strobe delay
+* Delay the strobe by about 1 ns, so the sampling stage's top plates are open before the
+* latch kicks back into the residue. On the bare edge the kick moved the sampled residue by
+* about 9 mV. The 0.42/1 inverter into 25 fF sets the delay, the second one restores the edge.
+xdln clkd clk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xdlp clkd clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=1 as=0.24 ad=0.24 ps=2.26 pd=2.26
+* 25 fF
+xdlc clkd vss sky130_fd_pr__cap_mim_m3_1 w=3.3 l=3.3
+* drives the two tails and four precharge devices, 6 um of gate
+xdrn strobe clkd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xdrp strobe clkd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+
 * Tail switches
 * Give each pair its own tail because a shared tail hands more current to the
 * pair at the higher common mode. 50 mV of input common mode then moved the trip
 * point by 40 mV, against 26 mV with split tails. 1 um each decides in 1 ns at ss_hot.
-xtaili taili clk vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xtailr tailr clk vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xtaili taili strobe vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xtailr tailr strobe vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
 * Input pairs
 * Side a sums inp and refn and side b sums inn and refp, so oa falls first
@@ -28,10 +40,10 @@ xpb ob oa vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.3 as=0.435 ad=0.435 ps=3.58 
 * Precharge
 * xa and xb are precharged too, so no charge from the last decision remains.
 * 1/0.15 restores every node well within the 125 ns reset.
-xpoa oa clk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xpob ob clk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xpxa xa clk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xpxb xb clk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xpoa oa strobe vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xpob ob strobe vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xpxa xa strobe vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xpxb xb strobe vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
 * Decision outputs
 * NMOS twice the PMOS width puts the switching point low, so the losing output
