@@ -109,7 +109,9 @@ this table and as an item on the pending list.
        amplifier (``xgap`` in ``ota``), which equalises both plates of the
        Miller capacitors. Its parasitics are in the stability bench.
      - ``residue_error`` with a full-scale sample of the opposite residue
-       ahead of each measured sample; ``pm_stage1`` to ``pm_stage6``.
+       ahead of each measured sample; ``pm_stage1`` to ``pm_stage6``. A
+       residue run at ss_cold with the switch removed gave 0.55 LSB, against
+       0.10 LSB with it (schematic, 2026-12-22).
    * - R10
      - The residue bench applied only +-150 mV +- 3 mV. Each of these
        leaves stage 2 at a residue of about 12 mV, so amplifier 1 never

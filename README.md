@@ -37,7 +37,7 @@ moved as the PDK pairs them.
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
 | Code error, 32 levels at 4 MS/s (convert) | ≤ 1 LSB | 0 | 0 | 0 | 0 |
-| Code error, 32 levels at 0.5 MS/s (convert_slow) | ≤ 1 LSB | SLOW_CODE | | | |
+| Code error, 32 levels at 0.5 MS/s (convert_slow) | ≤ 1 LSB | 0 | | | |
 | Stage 1 residue error, input-referred (residue) | ≤ 0.5 LSB | 0.118 | 0.150 | 0.103 | 0.099 |
 | Worst differential phase margin, 4 MS/s (stability) | ≥ 60° | 67.5 (stage 1) | 65.8 (stage 1) | 91.6 (stage 1) | 73.4 (stage 1) |
 | Worst differential phase margin, 0.5 MS/s (stability) | ≥ 60° | 77.3 (stage 1) | 75.0 (stage 1) | 99.2 (stage 1) | 82.9 (stage 1) |
@@ -47,25 +47,25 @@ moved as the PDK pairs them.
 | Bias settling after the supply ramp, 0.5 MS/s (startup) | ≤ 20 µs | 1.07 | 0.98 | 1.87 | 1.03 |
 | Comparator offset, 3σ of 50 mismatch samples (offset) | ≤ 30 mV | 20.8 | | | |
 | Power at 4 MS/s (convert) | ≤ 1500 µW | 383 | 403 | 254 | 393 |
-| Power at 0.5 MS/s (convert_slow) | ≤ 200 µW | SLOW_POWER | | | |
+| Power at 0.5 MS/s (convert_slow) | ≤ 200 µW | 52.0 | | | |
 | Largest switch Ron times 200 fF over 0.5 to 1.3 V (tgate) | ≤ 10 ns | 0.41 | 0.58 | 0.82 | 0.28 |
 | Non-overlap gap, shorter and longer (phases) | 3 to 12 ns | 7.00, 7.01 | 10.52, 10.59 | 10.24, 10.39 | 5.06, 5.10 |
 | Lead of the advanced phases (phases) | 1.5 to 6 ns | 2.69, 2.70 | 3.27, 3.31 | 3.92, 3.98 | 1.84, 1.84 |
 | Gap-reset pulse width (phases) | ≥ 2 ns | 3.46 | 5.29 | 5.07 | 2.61 |
 
 A start-up time of 0 means that the bias was within 2% of its final current
-before the supply ramp ended. The 0.5 MS/s code error, the offset and the power at 0.5 MS/s are held at tt
-alone. The power at 4 MS/s is specified at tt, and the other corners are shown
-for information. The smallest tail voltage of the
-amplifier input pair, which the plan requires to stay above 200 mV, is 280 mV
-at ss_cold in the 4 MS/s mode.
+before the supply ramp ended. The 0.5 MS/s code error, the offset and the
+power at 0.5 MS/s are held at tt alone. The power at 4 MS/s is specified at
+tt, and the other corners are shown for information. The smallest voltage
+across the tail of the amplifier input pair is 280 mV, at ss_cold in the
+4 MS/s mode, where at least 200 mV is needed.
 
 The rows of the real-number model (SNDR, DNL, model agreement), the capacitor
 matching of the drawn core and the logic's bench and flow have no figure yet.
 They are listed in `signoff/pending`.
 
 One convert run at tt takes 12.9 CPU-minutes with the correction logic in
-Icarus, and one convert_slow run takes CONVERT_SLOW_MIN CPU-minutes.
+Icarus, and one convert_slow run takes 15.0 CPU-minutes.
 
 ## Circuits
 
@@ -74,8 +74,8 @@ reason for every size beside its device.
 
 | Block | Topology |
 |---|---|
-| ota | Fully differential two-stage Miller amplifier: low-Vt NMOS input pair, PMOS common-source second stage, triode PMOS nulling device biased to track 1/gm of the second stage, first-stage common mode held by its own loop, switched-capacitor output CMFB with two capacitor sets refreshed on alternate phases, and a gap-reset switch across the first-stage outputs |
-| comparator | Dual-input-pair StrongARM latch with split tails, followed by a NAND SR latch |
+| ota | Fully differential two-stage Miller amplifier: low-Vt NMOS input pair, low-Vt PMOS common-source second stage, triode PMOS nulling device biased to track 1/gm of the second stage, first-stage common mode held by its own loop, switched-capacitor output CMFB with two capacitor sets refreshed on alternate phases, and a gap-reset switch across the first-stage outputs |
+| comparator | Dual-input-pair StrongARM latch with split tails and a strobe delayed by about 1 ns, followed by a NAND SR latch |
 | tgate | Transmission gate of low-Vt devices, 2/0.35 NMOS and 4/0.35 PMOS |
 | bias | Constant-gm (beta-multiplier) reference with a `res_high_po` source resistor whose segments the `slow` pin unshorts, and a start-up branch |
 | phases | NAND-latch non-overlapping phase generator with RC delays, advanced phases, a gap-reset pulse and tapered drivers |
