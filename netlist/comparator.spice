@@ -2,9 +2,9 @@
 .subckt comparator inp inn refp refn clk hi lo bit vdd vss
 
 * Strobe delay
-* Delay the strobe by about 1 ns, so the sampling stage's top plates are open before the
+* Delay the strobe by about 0.7 ns, so the sampling stage's top plates are open before the
 * latch kicks back into the residue. On the bare edge the kick moved the sampled residue by
-* about 9 mV. The 0.42/1 inverter into 25 fF sets the delay, the second one restores the edge.
+* about 9 mV. The long-channel inverter into 25 fF sets the delay, the second restores the edge.
 xdln clkd clk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
 xdlp clkd clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=1 as=0.24 ad=0.24 ps=2.26 pd=2.26
 * 25 fF

@@ -75,7 +75,7 @@ reason for every size beside its device.
 | Block | Topology |
 |---|---|
 | ota | Fully differential two-stage Miller amplifier: low-Vt NMOS input pair, low-Vt PMOS common-source second stage, triode PMOS nulling device biased to track 1/gm of the second stage, first-stage common mode held by its own loop, switched-capacitor output CMFB with two capacitor sets refreshed on alternate phases, and a gap-reset switch across the first-stage outputs |
-| comparator | Dual-input-pair StrongARM latch with split tails and a strobe delayed by about 1 ns, followed by a NAND SR latch |
+| comparator | Dual-input-pair StrongARM latch with split tails and a strobe delayed by about 0.7 ns, followed by a NAND SR latch |
 | tgate | Transmission gate of low-Vt devices, 2/0.35 NMOS and 4/0.35 PMOS |
 | bias | Constant-gm (beta-multiplier) reference with a `res_high_po` source resistor whose segments the `slow` pin unshorts, and a start-up branch |
 | phases | NAND-latch non-overlapping phase generator with RC delays, advanced phases, a gap-reset pulse and tapered drivers |
