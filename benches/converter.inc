@@ -27,16 +27,8 @@ xclk2 clk_mid 0 0 vddclk vddclk clk sky130_fd_sc_hd__inv_2
 * mode pin
 vslow slow 0 {slow*vdd}
 
-* analog top and the levels between it and the leaf cells
-.include netlist/mdac.spice
-.include netlist/mdac_a.spice
-.include netlist/core.spice
-.include netlist/pair.spice
-.include netlist/flash.spice
-.include netlist/pipeline.spice
-
-* KLU solves this netlist about a quarter faster than the default sparse solver
-.options klu
+* analog top
+.include benches/analog_top.inc
 
 * converter
 xadc vinp vinn vrefp vrefn vcm clk slow b0 b1 b2 b3 b4 b5 b6 b7 b8 b9 b10 b11 b12 b13 b14 vdd 0 pipeline

@@ -35,13 +35,8 @@ xclk1 clk_src 0 0 vddclk vddclk clk_mid sky130_fd_sc_hd__inv_2
 xclk2 clk_mid 0 0 vddclk vddclk clk sky130_fd_sc_hd__inv_2
 vslow slow 0 0
 
-* analog top and the levels between it and the leaf cells
-.include netlist/mdac.spice
-.include netlist/mdac_a.spice
-.include netlist/core.spice
-.include netlist/pair.spice
-.include netlist/flash.spice
-.include netlist/pipeline.spice
+* analog top
+.include benches/analog_top.inc
 
 * whole converter, so amplifier 1 carries its real load
 xadc vinp vinn vrefp vrefn vcm clk slow b0 b1 b2 b3 b4 b5 b6 b7 b8 b9 b10 b11 b12 b13 b14 vdd 0 pipeline
@@ -50,9 +45,6 @@ xadc vinp vinn vrefp vrefn vcm clk slow b0 b1 b2 b3 b4 b5 b6 b7 b8 b9 b10 b11 b1
 .csparam warm={warm}
 .csparam vddv={vdd}
 .save v(vinp) v(vinn) v(vrefp) v(vrefn) v(xadc.res1p) v(xadc.res1n) v(xadc.p2a) v(xadc.hi1) v(xadc.lo1)
-
-* KLU solves this netlist about a quarter faster than the default sparse solver
-.options klu
 
 .control
 set num_threads=1

@@ -16,30 +16,9 @@ vslow slow 0 {slow*vdd}
 .include netlist/mdac_a.spice
 .include netlist/flash.spice
 
-* core.spice and pair.spice without the amplifier, so its inputs can be opened
-.subckt core_net vinp vinn sump sumn outp outn vrefp vrefn vcm p1 p1b p2 p2b p1a p1ab p2a p2ab pg pgb vdd vss
-xstage1 vinp vinn sump sumn outp outn vss vss p1 p1b p1a p1ab p2 p2b vrefp vrefn vcm vdd vss mdac_a
-xstage2 outp outn sump sumn outp outn vss vss p2 p2b p2a p2ab p1 p1b vrefp vrefn vcm vdd vss mdac
-xgapi sump sumn pg pgb vdd vss tgate
-xgapo1 outp outn pg pgb vdd vss tgate
-xgapo2 outp outn pg pgb vdd vss tgate
-cwsp sump vss 8f
-cwsn sumn vss 8f
-cwop outp vss 25f
-cwon outn vss 25f
-.ends core_net
-
-.subckt pair_net inp inn sump sumn outp outn vrefp vrefn vcm p1 p1b p2 p2b p1a p1ab p2a p2ab pg pgb vdd vss
-xodd inp inn sump sumn outp outn vss vss p1 p1b p1a p1ab p2 p2b vrefp vrefn vcm vdd vss mdac
-xeven outp outn sump sumn outp outn vss vss p2 p2b p2a p2ab p1 p1b vrefp vrefn vcm vdd vss mdac
-xgapi sump sumn pg pgb vdd vss tgate
-xgapo1 outp outn pg pgb vdd vss tgate
-xgapo2 outp outn pg pgb vdd vss tgate
-cwsp sump vss 8f
-cwsn sumn vss 8f
-cwop outp vss 25f
-cwon outn vss 25f
-.ends pair_net
+* stage networks of core and pair, opened from their amplifier
+.include netlist/core.spice
+.include netlist/pair.spice
 
 * Residue load of amplifiers 1 and 2: both comparator pairs on the residue and the next
 * pair's odd stage, whose summing nodes and outputs are held at vcm
@@ -95,7 +74,7 @@ bsp1 qp1 0 v=(v(vcm)+v(rp1))/2
 bsn1 qn1 0 v=(v(vcm)+v(rn1))/2
 lcm1 xamp1.cmc cq1 1e9
 bcm1 cq1 0 v=v(iba1)+(v(rp1)+v(rn1))/2-v(vcm)
-xnet1 vcm vcm sp1 sn1 rp1 rn1 vrefp vrefn vcm 0 vdd vdd 0 0 vdd vdd 0 0 vdd vdd 0 core_net
+xnet1 vcm vcm sp1 sn1 rp1 rn1 0 0 0 0 vrefp vrefn vcm 0 vdd vdd 0 0 vdd vdd 0 0 vdd vdd 0 core_stages
 xload1 rp1 rn1 t3 t5 vrefp vrefn vcm 0 vdd vdd 0 0 vdd vdd 0 vdd 0 mid_load
 
 * stage 2
@@ -112,7 +91,7 @@ bsp2 qp2 0 v=(v(vcm)+v(rp2))/2
 bsn2 qn2 0 v=(v(vcm)+v(rn2))/2
 lcm2 xamp2.cmc cq2 1e9
 bcm2 cq2 0 v=v(ibb1)+(v(rp2)+v(rn2))/2-v(vcm)
-xnet2 vcm vcm sp2 sn2 rp2 rn2 vrefp vrefn vcm vdd 0 0 vdd vdd 0 0 vdd 0 vdd vdd 0 core_net
+xnet2 vcm vcm sp2 sn2 rp2 rn2 0 0 0 0 vrefp vrefn vcm vdd 0 0 vdd vdd 0 0 vdd 0 vdd vdd 0 core_stages
 xload2 rp2 rn2 t3 t5 vrefp vrefn vcm vdd 0 0 vdd vdd 0 0 vdd vdd 0 mid_load
 
 * stage 3
@@ -129,7 +108,7 @@ bsp3 qp3 0 v=(v(vcm)+v(rp3))/2
 bsn3 qn3 0 v=(v(vcm)+v(rn3))/2
 lcm3 xamp3.cmc cq3 1e9
 bcm3 cq3 0 v=v(iba2)+(v(rp3)+v(rn3))/2-v(vcm)
-xnet3 vcm vcm sp3 sn3 rp3 rn3 vrefp vrefn vcm 0 vdd vdd 0 0 vdd vdd 0 0 vdd vdd 0 pair_net
+xnet3 vcm vcm sp3 sn3 rp3 rn3 0 0 0 0 vrefp vrefn vcm 0 vdd vdd 0 0 vdd vdd 0 0 vdd vdd 0 pair_stages
 xload3 rp3 rn3 t3 t5 vrefp vrefn vcm 0 vdd vdd 0 0 vdd vdd 0 vdd 0 mid_load
 
 * stage 4
@@ -146,7 +125,7 @@ bsp4 qp4 0 v=(v(vcm)+v(rp4))/2
 bsn4 qn4 0 v=(v(vcm)+v(rn4))/2
 lcm4 xamp4.cmc cq4 1e9
 bcm4 cq4 0 v=v(ibb2)+(v(rp4)+v(rn4))/2-v(vcm)
-xnet4 vcm vcm sp4 sn4 rp4 rn4 vrefp vrefn vcm vdd 0 0 vdd vdd 0 0 vdd 0 vdd vdd 0 pair_net
+xnet4 vcm vcm sp4 sn4 rp4 rn4 0 0 0 0 vrefp vrefn vcm vdd 0 0 vdd vdd 0 0 vdd 0 vdd vdd 0 pair_stages
 xload4 rp4 rn4 t3 t5 vrefp vrefn vcm vdd 0 0 vdd vdd 0 0 vdd vdd 0 mid_load
 
 * stage 5
@@ -163,7 +142,7 @@ bsp5 qp5 0 v=(v(vcm)+v(rp5))/2
 bsn5 qn5 0 v=(v(vcm)+v(rn5))/2
 lcm5 xamp5.cmc cq5 1e9
 bcm5 cq5 0 v=v(iba3)+(v(rp5)+v(rn5))/2-v(vcm)
-xnet5 vcm vcm sp5 sn5 rp5 rn5 vrefp vrefn vcm 0 vdd vdd 0 0 vdd vdd 0 0 vdd vdd 0 pair_net
+xnet5 vcm vcm sp5 sn5 rp5 rn5 0 0 0 0 vrefp vrefn vcm 0 vdd vdd 0 0 vdd vdd 0 0 vdd vdd 0 pair_stages
 xload5 rp5 rn5 t2 t3 t4 t5 t6 vdd 0 vdd 0 last_load
 
 * stage 6
@@ -180,7 +159,7 @@ bsp6 qp6 0 v=(v(vcm)+v(rp6))/2
 bsn6 qn6 0 v=(v(vcm)+v(rn6))/2
 lcm6 xamp6.cmc cq6 1e9
 bcm6 cq6 0 v=v(ibb3)+(v(rp6)+v(rn6))/2-v(vcm)
-xnet6 vcm vcm sp6 sn6 rp6 rn6 vrefp vrefn vcm vdd 0 0 vdd vdd 0 0 vdd 0 vdd vdd 0 pair_net
+xnet6 vcm vcm sp6 sn6 rp6 rn6 0 0 0 0 vrefp vrefn vcm vdd 0 0 vdd vdd 0 0 vdd 0 vdd vdd 0 pair_stages
 xload6 rp6 rn6 t2 t3 t4 t5 t6 0 vdd vdd 0 last_load
 
 * The same configurations around the probed copy, with bias blocks of their own so the two
@@ -200,7 +179,7 @@ bcsp1 cqp1 0 v=(v(vcm)+v(crp1))/2
 bcsn1 cqn1 0 v=(v(vcm)+v(crn1))/2
 lccm1 cm1 ccq1 1e9
 bccm1 ccq1 0 v=v(ibca1)+(v(crp1)+v(crn1))/2-v(vcm)
-xcnet1 vcm vcm csp1 csn1 crp1 crn1 vrefp vrefn vcm 0 vdd vdd 0 0 vdd vdd 0 0 vdd vdd 0 core_net
+xcnet1 vcm vcm csp1 csn1 crp1 crn1 0 0 0 0 vrefp vrefn vcm 0 vdd vdd 0 0 vdd vdd 0 0 vdd vdd 0 core_stages
 xcload1 crp1 crn1 t3 t5 vrefp vrefn vcm 0 vdd vdd 0 0 vdd vdd 0 vdd 0 mid_load
 
 * stage 2, probed copy
@@ -215,7 +194,7 @@ bcsp2 cqp2 0 v=(v(vcm)+v(crp2))/2
 bcsn2 cqn2 0 v=(v(vcm)+v(crn2))/2
 lccm2 cm2 ccq2 1e9
 bccm2 ccq2 0 v=v(ibcb1)+(v(crp2)+v(crn2))/2-v(vcm)
-xcnet2 vcm vcm csp2 csn2 crp2 crn2 vrefp vrefn vcm vdd 0 0 vdd vdd 0 0 vdd 0 vdd vdd 0 core_net
+xcnet2 vcm vcm csp2 csn2 crp2 crn2 0 0 0 0 vrefp vrefn vcm vdd 0 0 vdd vdd 0 0 vdd 0 vdd vdd 0 core_stages
 xcload2 crp2 crn2 t3 t5 vrefp vrefn vcm vdd 0 0 vdd vdd 0 0 vdd vdd 0 mid_load
 
 * stage 3, probed copy
@@ -230,7 +209,7 @@ bcsp3 cqp3 0 v=(v(vcm)+v(crp3))/2
 bcsn3 cqn3 0 v=(v(vcm)+v(crn3))/2
 lccm3 cm3 ccq3 1e9
 bccm3 ccq3 0 v=v(ibca2)+(v(crp3)+v(crn3))/2-v(vcm)
-xcnet3 vcm vcm csp3 csn3 crp3 crn3 vrefp vrefn vcm 0 vdd vdd 0 0 vdd vdd 0 0 vdd vdd 0 pair_net
+xcnet3 vcm vcm csp3 csn3 crp3 crn3 0 0 0 0 vrefp vrefn vcm 0 vdd vdd 0 0 vdd vdd 0 0 vdd vdd 0 pair_stages
 xcload3 crp3 crn3 t3 t5 vrefp vrefn vcm 0 vdd vdd 0 0 vdd vdd 0 vdd 0 mid_load
 
 * stage 4, probed copy
@@ -245,7 +224,7 @@ bcsp4 cqp4 0 v=(v(vcm)+v(crp4))/2
 bcsn4 cqn4 0 v=(v(vcm)+v(crn4))/2
 lccm4 cm4 ccq4 1e9
 bccm4 ccq4 0 v=v(ibcb2)+(v(crp4)+v(crn4))/2-v(vcm)
-xcnet4 vcm vcm csp4 csn4 crp4 crn4 vrefp vrefn vcm vdd 0 0 vdd vdd 0 0 vdd 0 vdd vdd 0 pair_net
+xcnet4 vcm vcm csp4 csn4 crp4 crn4 0 0 0 0 vrefp vrefn vcm vdd 0 0 vdd vdd 0 0 vdd 0 vdd vdd 0 pair_stages
 xcload4 crp4 crn4 t3 t5 vrefp vrefn vcm vdd 0 0 vdd vdd 0 0 vdd vdd 0 mid_load
 
 * stage 5, probed copy
@@ -260,7 +239,7 @@ bcsp5 cqp5 0 v=(v(vcm)+v(crp5))/2
 bcsn5 cqn5 0 v=(v(vcm)+v(crn5))/2
 lccm5 cm5 ccq5 1e9
 bccm5 ccq5 0 v=v(ibca3)+(v(crp5)+v(crn5))/2-v(vcm)
-xcnet5 vcm vcm csp5 csn5 crp5 crn5 vrefp vrefn vcm 0 vdd vdd 0 0 vdd vdd 0 0 vdd vdd 0 pair_net
+xcnet5 vcm vcm csp5 csn5 crp5 crn5 0 0 0 0 vrefp vrefn vcm 0 vdd vdd 0 0 vdd vdd 0 0 vdd vdd 0 pair_stages
 xcload5 crp5 crn5 t2 t3 t4 t5 t6 vdd 0 vdd 0 last_load
 
 * stage 6, probed copy
@@ -275,7 +254,7 @@ bcsp6 cqp6 0 v=(v(vcm)+v(crp6))/2
 bcsn6 cqn6 0 v=(v(vcm)+v(crn6))/2
 lccm6 cm6 ccq6 1e9
 bccm6 ccq6 0 v=v(ibcb3)+(v(crp6)+v(crn6))/2-v(vcm)
-xcnet6 vcm vcm csp6 csn6 crp6 crn6 vrefp vrefn vcm vdd 0 0 vdd vdd 0 0 vdd 0 vdd vdd 0 pair_net
+xcnet6 vcm vcm csp6 csn6 crp6 crn6 0 0 0 0 vrefp vrefn vcm vdd 0 0 vdd vdd 0 0 vdd 0 vdd vdd 0 pair_stages
 xcload6 crp6 crn6 t2 t3 t4 t5 t6 0 vdd vdd 0 last_load
 
 * Start the outputs at vcm and cmc near the bias gate

@@ -4,7 +4,9 @@ Design review
 The plan was reviewed before design work by reviewers who had only the
 requirements and the plan, and again later by reading the plan against the
 specification. Each finding below is a case that was worked through by hand,
-with the fix that the design carries and the check that covers it.
+with the fix that the design carries and the check that covers it. The
+figures in the failing cases are those hand estimates, not simulation
+results, except where a row names its run.
 
 .. list-table::
    :header-rows: 1

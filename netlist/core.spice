@@ -4,13 +4,22 @@
 * shared amplifier, summing nodes sump = inn and sumn = inp
 xamp sumn sump outp outn vcm ib p1 p1b p2 p2b pg pgb vdd vss ota
 
+* stages, gap reset and wiring around it
+xstages vinp vinn sump sumn outp outn hi1 lo1 hi2 lo2 vrefp vrefn vcm p1 p1b p2 p2b p1a p1ab p2a p2ab pg pgb vdd vss core_stages
+.ends core
+
+* Stages 1 and 2 on amplifier 1's summing nodes and outputs
+* The stability bench opens the loop between these and the amplifier, so it uses this
+* subcircuit as it stands.
+.subckt core_stages vinp vinn sump sumn outp outn hi1 lo1 hi2 lo2 vrefp vrefn vcm p1 p1b p2 p2b p1a p1ab p2a p2ab pg pgb vdd vss
+
 * stage 1 samples the input during p1 and amplifies during p2
 xstage1 vinp vinn sump sumn outp outn hi1 lo1 p1 p1b p1a p1ab p2 p2b vrefp vrefn vcm vdd vss mdac_a
 
 * stage 2 samples stage 1 during p2 and amplifies during p1
 xstage2 outp outn sump sumn outp outn hi2 lo2 p2 p2b p2a p2ab p1 p1b vrefp vrefn vcm vdd vss mdac
 
-* gap reset, so each phase starts from zero
+* gap reset, so each phase starts from zero; two gates on the outputs for half the resistance
 xgapi sump sumn pg pgb vdd vss tgate
 xgapo1 outp outn pg pgb vdd vss tgate
 xgapo2 outp outn pg pgb vdd vss tgate
@@ -20,4 +29,4 @@ cwsp sump vss 8f
 cwsn sumn vss 8f
 cwop outp vss 25f
 cwon outn vss 25f
-.ends core
+.ends core_stages

@@ -1,7 +1,7 @@
 Co-simulation time reversal at clock edges
 ==========================================
 
-The first whole-converter run at tt stopped reporting after the correction
+The first whole-converter run at tt (convert bench, schematic) stopped reporting after the correction
 logic's first output change. At each rising clock edge Icarus produced the new
 code a few picoseconds before the time step that ngspice had already accepted,
 and the ``d_cosim`` model, set to a 10 ps output delay, asked ngspice to cut

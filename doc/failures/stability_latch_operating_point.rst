@@ -1,7 +1,7 @@
 Evaluating latches settle metastable
 ====================================
 
-In the first version of the stability bench every comparator that evaluates
+In the first version of the stability bench (tt, schematic) every comparator that evaluates
 during the analysed phase came out of the operating point with both latch
 outputs near 0.745 V. Its input pair then loads the residue with the gain of a
 metastable latch instead of the load of a decided one.

@@ -64,8 +64,9 @@ The rows of the real-number model (SNDR, DNL, model agreement), the capacitor
 matching of the drawn core and the logic's bench and flow have no figure yet.
 They are listed in `signoff/pending`.
 
-One convert run at tt takes 12.9 CPU-minutes with the correction logic in
-Icarus, and one convert_slow run takes 15.0 CPU-minutes.
+One convert run at tt takes 12.9 CPU-minutes (user time of the tt convert run in
+the table, schematic, with the correction logic in Icarus), and the tt
+convert_slow run takes 15.0 CPU-minutes.
 
 ## Circuits
 
