@@ -1,8 +1,8 @@
 # teapipe
 
 PYTHON ?= python3
-CONFIGS := $(wildcard signoff/teapipe*.toml)
-CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+# every configuration in signoff/ but the locked limits, so a new one cannot be skipped
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 COSIM := build/cosim/correct.vvp
 RTL := rtl/teapipe_correct.sv
 SIM_DIR := build/signoff/teapipe.sim
@@ -12,7 +12,7 @@ SIM_DIR := build/signoff/teapipe.sim
 all: convert
 
 # main job: the 32-level conversion at typical
-convert: $(COSIM)
+convert: $(COSIM) layout
 	signoff sim signoff/teapipe.toml convert --corner tt
 	$(PYTHON) benches/convert_post.py $(SIM_DIR).convert/spec/convert/tt/run.log
 
@@ -33,7 +33,7 @@ ota-probe:
 unit:
 	$(PYTHON) -m unittest discover -s tests -p 'test_*.py' -v
 
-signoff: $(COSIM)
+signoff: $(COSIM) layout
 	@for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || exit 1; \
@@ -42,6 +42,21 @@ signoff: $(COSIM)
 test: $(COSIM) unit signoff
 	@echo "== signoff/pending"
 	@cat signoff/pending
+
+# core layout from its Magic script, rebuilt every time; a script error leaves no GDS
+MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+PYTHON_EXE ?= python3
+
+.PHONY: layout layout-png
+
+layout:
+	@mkdir -p build/layout
+	rm -f build/layout/core.gds
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/core.tcl < /dev/null
+	test -s build/layout/core.gds
+
+layout-png: layout
+	$(PYTHON_EXE) scripts/layout_png.py build/layout/core.gds doc/core_layout.png
 
 clean:
 	rm -rf build

@@ -5,8 +5,8 @@
 * second stage, triode-device nulling resistor, switched-capacitor output CMFB refreshed
 * in both phases, first-stage common mode held by its own loop
 *
-* Every PMOS is low Vt. A regular-Vt 20/0.5 PMOS needs about 1.2 V of Vsg at ss_cold,
-* which leaves no room for the replica stack under a 1.7 V supply.
+* Every PMOS but the gap switch is low Vt. A regular-Vt 20/0.5 PMOS needs about 1.2 V of
+* Vsg at ss_cold, which leaves no room for the replica stack under a 1.7 V supply.
 
 * Bias termination
 * Every current below is mirrored from this gate, so the slow mode scales the whole amplifier.
@@ -42,16 +42,17 @@ xcdio pld pld vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.5 l=1 as=0.725 ad=0.725 ps
 
 * Second-stage replica
 * xrep runs at the current density of xouta, so x is the second stage's gate voltage.
-xrep x x vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.22 l=0.5 as=0.644 ad=0.644 ps=5.02 pd=5.02
+xrep x x vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4.44 l=1 as=1.288 ad=1.288 ps=9.46 pd=9.46
 * same overdrive as xouta, one Vsg below x; its gate voltage biases the nulling devices
 xzrep y y x vdd sky130_fd_pr__pfet_01v8_lvt w=1.55 l=0.35 as=0.45 ad=0.45 ps=3.68 pd=3.68
 * 0.4x the bias diode, 2 uA
 xrsink y ib vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=2 as=0.232 ad=0.232 ps=2.18 pd=2.18
 
 * Second stage
-* 20/0.5 at 18 uA, moderate inversion
-xouta outp d1a vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 as=5.8 ad=5.8 ps=40.58 pd=40.58
-xoutb outn d1b vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 as=5.8 ad=5.8 ps=40.58 pd=40.58
+* 40/1 at 18 uA, moderate inversion; L=1 for the Early voltage that the DC gain needs at
+* ff_hot in the slow mode, where the 20/0.5 device left 32 dB of loop gain
+xouta outp d1a vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 as=11.6 ad=11.6 ps=80.58 pd=80.58
+xoutb outn d1b vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 as=11.6 ad=11.6 ps=80.58 pd=80.58
 * 3.6x the bias diode at cmc = ib, 18 uA; L=2 for gain
 xsinka outp cmc vss vss sky130_fd_pr__nfet_01v8 w=7.2 l=2 as=2.088 ad=2.088 ps=14.98 pd=14.98
 xsinkb outn cmc vss vss sky130_fd_pr__nfet_01v8 w=7.2 l=2 as=2.088 ad=2.088 ps=14.98 pd=14.98
@@ -60,16 +61,22 @@ xsinkb outn cmc vss vss sky130_fd_pr__nfet_01v8 w=7.2 l=2 as=2.088 ad=2.088 ps=1
 * The nulling device has the Vsg of xzrep, whose overdrive matches xouta's, so its
 * resistance follows 1/gm of the second stage in both modes. It runs near weak inversion,
 * where the few tens of mV that d1 sits below x raise its resistance several times, so it
-* is 28/0.35: at 7/0.35 the zero fell under the crossover and the loop gain flattened.
-xnula d1a y za vdd sky130_fd_pr__pfet_01v8_lvt w=28 l=0.35 as=8.12 ad=8.12 ps=56.58 pd=56.58
-xnulb d1b y zb vdd sky130_fd_pr__pfet_01v8_lvt w=28 l=0.35 as=8.12 ad=8.12 ps=56.58 pd=56.58
-* 300 fF
-xcca za outp sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
-xccb zb outn sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
+* is 14/0.35. The 40/1 second stage puts four times the gate area on d1, and the higher
+* resistance moves the zero onto that lower pole: at 20/0.35 stage 1 kept 63 degrees at
+* ff_hot. At 7/0.35, with the earlier 20/0.5 second stage, the zero fell under the
+* crossover and the loop gain flattened.
+xnula d1a y za vdd sky130_fd_pr__pfet_01v8_lvt w=14 l=0.35 as=4.06 ad=4.06 ps=28.58 pd=28.58
+xnulb d1b y zb vdd sky130_fd_pr__pfet_01v8_lvt w=14 l=0.35 as=4.06 ad=4.06 ps=28.58 pd=28.58
+* 400 fF, to keep the crossover under the pole that the 40/1 gate puts on d1
+xcca za outp sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+xccb zb outn sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 
 * Gap reset of the first stage
 * Without it the Miller capacitors keep the last residue and drive the output back to it.
-xgap d1a d1b pg pgb vdd vss tgate
+* d1 sits within a Vsg of vdd, where a PMOS alone conducts. It is regular Vt and 0.35 long:
+* the low-Vt gate's off leakage, about 0.5 uS at ff_hot, lay across d1 and cut the first
+* stage's gain in the slow mode.
+xgap d1a d1b pgb vdd sky130_fd_pr__pfet_01v8 w=4 l=0.35 as=1.16 ad=1.16 ps=8.58 pd=8.58
 
 * Output CMFB, sensing capacitors
 * 50 fF each

@@ -1,0 +1,598 @@
+# Core layout: amplifier 1 with stages 1 and 2
+
+# Devices stand in rows, each net has one horizontal metal1 track in the bus beside a
+# row, terminals reach their tracks by vertical metal2 stubs, and metal2 trunks at the
+# sides join a net's tracks. Nets of the left half (the p side) keep their trunks on
+# the left and their twins on the right at the mirrored place, so that the two sides'
+# wires are mirror images wherever the rows are.
+
+set twins {
+    vinp vinn outp outn sump sumn ampn ampp vrefp vrefn
+    topp1 topn1 csp1 csn1 cfp1 cfn1 topp2 topn2 csp2 csn2 cfp2 cfn2
+    da_dacp da_dacn db_dacp db_dacn dc_dacp dc_dacn
+    d1a d1b za zb ap an bp bn cp cn dp dn
+}
+set twin [dict create]
+foreach {left right} $twins {
+    dict set twin $left $right
+    dict set twin $right $left
+}
+
+set ports {vinp vinn outp outn sump sumn ampp ampn hi1 lo1 hi2 lo2 vrefp vrefn vcm ib
+    p1 p1b p2 p2b p1a p1ab p2a p2ab pg pgb vdd vss}
+
+set models {n nfet_01v8_lvt p pfet_01v8_lvt nr nfet_01v8 pr pfet_01v8}
+set pitch 0.5
+set trunk_pitch 0.6
+
+# Geometry helpers, in um on Magic's 5 nm grid
+proc u {v} {return [expr {round($v * 200)}]i}
+
+proc rect {layer x0 y0 x1 y1} {
+    box values [u $x0] [u $y0] [u $x1] [u $y1]
+    paint $layer
+}
+
+proc via1 {x y} {
+    set x0 [expr {$x - 0.13}]
+    set x1 [expr {$x + 0.13}]
+    rect m1 $x0 [expr {$y - 0.16}] $x1 [expr {$y + 0.16}]
+    rect m2 $x0 [expr {$y - 0.16}] $x1 [expr {$y + 0.16}]
+    rect via1 $x0 [expr {$y - 0.13}] $x1 [expr {$y + 0.13}]
+}
+
+proc mirror_device {device} {
+    global twin
+    if {$device eq ""} {return {}}
+    lassign $device model w l gates strips
+    set out [list $model $w $l]
+    foreach list [list $gates $strips] {
+        set mapped {}
+        foreach net [lreverse $list] {
+            lappend mapped [expr {[dict exists $twin $net] ? [dict get $twin $net] : $net}]
+        }
+        lappend out $mapped
+    }
+    return $out
+}
+
+proc mirror {devices} {
+    return [lmap device [lreverse $devices] {mirror_device $device}]
+}
+
+proc mirror_columns {columns} {
+    return [lmap column [lreverse $columns] {lmap device $column {mirror_device $device}}]
+}
+
+# Transmission gate of m units: a column of one p and one n device of m fingers each
+proc tgate {a b en enb m} {
+    set strips $a
+    for {set i 0} {$i < $m} {incr i} {
+        lappend strips [expr {$i % 2 ? $a : $b}]
+    }
+    return [list [list p 4 0.35 [lrepeat $m $enb] $strips] [list n 2 0.35 [lrepeat $m $en] $strips]]
+}
+
+proc tgates {list} {
+    return [lmap spec $list {tgate {*}$spec}]
+}
+
+# Width of a device's cell box (a p device's includes its n-well)
+proc device_width {model l nf} {
+    set width [expr {$nf * ($l + 0.29) + 0.29}]
+    if {[string index $model 0] eq "p"} {set width [expr {$width + 0.36}]}
+    return $width
+}
+
+# Terminals {net x kind w} of a device centred on x
+proc device_terminals {device centre} {
+    lassign $device model w l gates strips
+    set nf [llength $gates]
+    if {[llength $strips] != $nf + 1} {error "strips and gates disagree in $device"}
+    set step [expr {$l + 0.29}]
+    set terminals {}
+    for {set i 0} {$i <= $nf} {incr i} {
+        lappend terminals [list [lindex $strips $i] [expr {$centre + ($i - $nf / 2.0) * $step}] strip $w]
+    }
+    for {set i 0} {$i < $nf} {incr i} {
+        lappend terminals [list [lindex $gates $i] [expr {$centre + ($i + 0.5 - $nf / 2.0) * $step}] gate $w]
+    }
+    return $terminals
+}
+
+proc place_record {device centre} {
+    global count
+    lassign $device model w l gates
+    set nf [llength $gates]
+    return [list $model m[incr count] $w $l $nf [expr {$centre - [device_width $model $l $nf] / 2.0}]]
+}
+
+# Columns of a p device over an n device on one centre line, so that the strips of a
+# tgate's two devices share their x; return the places and terminals of both rows
+set count 0
+proc plan_columns {columns} {
+    set gap 0.4
+    set widths {}
+    foreach column $columns {
+        set width 0
+        foreach device $column {
+            if {$device eq ""} continue
+            lassign $device model w l gates
+            set width [expr {max($width, [device_width $model $l [llength $gates]])}]
+        }
+        lappend widths $width
+    }
+    set total [expr {[tcl::mathop::+ {*}$widths] + $gap * ([llength $widths] - 1)}]
+    set x [expr {-$total / 2.0}]
+    set result {{} {} {} {}}
+    foreach column $columns width $widths {
+        set centre [expr {$x + $width / 2.0}]
+        foreach device $column row {0 2} {
+            if {$device eq ""} continue
+            lset result $row [concat [lindex $result $row] [list [place_record $device $centre]]]
+            lset result [expr {$row + 1}] [concat [lindex $result [expr {$row + 1}]] [device_terminals $device $centre]]
+        }
+        set x [expr {$x + $width + $gap}]
+    }
+    return [concat $result [expr {$total / 2.0}]]
+}
+
+# One row of devices side by side, centred on x = 0
+proc plan_row {devices} {
+    return [plan_columns [lmap device $devices {list $device}]]
+}
+
+# MIM units {top bottom w flip}; a flipped unit is the mirror image of a plain one
+proc plan_caps {units} {
+    global count
+    set gap 1.3
+    set total [expr {-$gap}]
+    foreach unit $units {
+        set total [expr {$total + $gap + [lindex $unit 2] + 1.86}]
+    }
+    set x [expr {-$total / 2.0}]
+    set places {}
+    set terminals {}
+    foreach unit $units {
+        lassign $unit top bottom w flip
+        set width [expr {$w + 1.86}]
+        if {$flip} {
+            set xtop [expr {$x + $width - 0.2 - $w / 2.0}]
+            set xbottom [expr {$x + 0.26}]
+        } else {
+            set xtop [expr {$x + 0.2 + $w / 2.0}]
+            set xbottom [expr {$x + $width - 0.26}]
+        }
+        lappend places [list $top $bottom $w $flip m[incr count] $x $xtop $xbottom]
+        if {$top ne $bottom} {
+            lappend terminals [list $top $xtop strip 0]
+        }
+        lappend terminals [list $bottom $xbottom strip 0]
+        set x [expr {$x + $width + $gap}]
+    }
+    return [list $places $terminals [expr {$total / 2.0}]]
+}
+
+# Rows, top to bottom
+set rows {}
+
+# Stage capacitors: stage 1 cross-coupled per side, stage 2 mirrored, dummy ring
+set dl {vss vss 6.77 0}
+set dr {vss vss 6.77 1}
+set dummies [list $dl $dl $dl $dr $dr $dr]
+lappend rows [list caps $dummies]
+lappend rows [list caps [list $dl {topp1 csp1 6.77 0} {topp1 cfp1 6.77 0} {topn1 cfn1 6.77 1} {topn1 csn1 6.77 1} $dr]]
+lappend rows [list caps [list $dl {topp1 cfp1 6.77 0} {topp1 csp1 6.77 0} {topn1 csn1 6.77 1} {topn1 cfn1 6.77 1} $dr]]
+lappend rows [list caps [list $dl {topp2 csp2 6.77 0} {topp2 cfp2 6.77 0} {topn2 cfn2 6.77 1} {topn2 csn2 6.77 1} $dr]]
+lappend rows [list caps $dummies]
+
+# Stage switches and gap reset
+set left [tgates {
+    {outp csp2 p2 p2b 1} {outp cfp2 p2 p2b 1} {topp2 vcm p2a p2ab 1}
+    {topp2 sump p1 p1b 2} {cfp2 outp p1 p1b 2}
+    {vinp csp1 p1 p1b 2} {vinp cfp1 p1 p1b 2} {topp1 vcm p1a p1ab 2}
+    {topp1 sump p2 p2b 3} {cfp1 outp p2 p2b 3} {outp outn pg pgb 1}
+}]
+lappend rows [list pair [concat $left [tgates {{sump sumn pg pgb 1}}] [mirror_columns $left]]]
+
+# Reference selection, two for stage 1 and one for stage 2. In the shared strip bus a
+# p strip over an n strip of another net must have its track above, so the decode
+# columns pair vdd and p-only nets over nets shared with the n row.
+proc dacsel {tag botp botn hi lo pa pab} {
+    foreach net {hib lob mid midb zx dacp dacn} {set $net $tag$net}
+    set left [tgates [list \
+        [list $botp $dacp $pa $pab 1] [list $dacp vrefp $hi $hib 1] \
+        [list $dacp vrefn $lo $lob 1] [list $dacp vcm $mid $midb 1]]]
+    set right [tgates [list \
+        [list vcm $dacn $mid $midb 1] [list vrefp $dacn $lo $lob 1] \
+        [list vrefn $dacn $hi $hib 1] [list $dacn $botn $pa $pab 1]]]
+    set decode [list \
+        [list [list pr 1.3 0.15 $hi "$hib vdd"] [list nr 0.65 0.15 $hi "$hib vss"]] \
+        [list [list pr 2.6 0.15 $hi "vdd $zx"] [list nr 0.65 0.15 $hi "$mid vss"]] \
+        [list [list pr 2.6 0.15 $lo "$zx $mid"] [list nr 0.65 0.15 $mid "$midb vss"]] \
+        [list [list pr 1.3 0.15 $mid "$midb vdd"] [list nr 0.65 0.15 $lo "vss $mid"]] \
+        [list [list pr 1.3 0.15 $lo "vdd $lob"] [list nr 0.65 0.15 $lo "vss $lob"]]]
+    return [concat $left $decode $right]
+}
+lappend rows [list pair [concat [dacsel da_ csp1 csn1 hi1 lo1 p2 p2b] \
+    [dacsel db_ csp1 csn1 hi1 lo1 p2 p2b] [dacsel dc_ csp2 csn2 hi2 lo2 p1 p1b]]]
+
+# Amplifier: CMFB switches and first-stage gap reset
+set left [tgates {
+    {ap vcm p1 p1b 1} {bp ib p1 p1b 1} {ap outp p2 p2b 1} {bp cmc p2 p2b 1}
+    {cp vcm p2 p2b 1} {dp ib p2 p2b 1} {cp outp p1 p1b 1} {dp cmc p1 p1b 1}
+}]
+set gap {{{pr 4 0.35 {d1b} {d1a pgb}} {}}}
+lappend rows [list pair [concat $left $gap [mirror_columns $left]]]
+
+# Amplifier: loads, second stage and nulling devices mirrored, input pair ABBA with
+# dummies at its ends. The two rows share no strip bus because their devices differ.
+set p {
+    {p 3.5 0.35 {y y y y} {d1a za d1a za d1a}}
+    {p 5 1 {d1a d1a d1a d1a d1a d1a d1a d1a} {vdd outp vdd outp vdd outp vdd outp vdd}}
+    {p 2.5 1 {vdd pld pld} {vdd vdd d1a vdd}}
+}
+set pc {
+    {p 2.22 1 {x x} {x vdd x}}
+    {p 2.5 1 {pld} {pld vdd}}
+    {p 1.55 0.35 {y} {y x}}
+}
+set n {
+    {nr 3.6 2 {cmc cmc} {outp vss outp}}
+}
+set nc {
+    {nr 2 2 {ib ib ib ib} {ctail vss tail vss ib}}
+    {n 2.5 0.5 {vss} {vss vss}}
+    {n 2.5 0.5 {ampn ampn ampp ampp ampp ampp ampn ampn} {tail d1a tail d1b tail d1b tail d1a tail}}
+    {n 2.5 0.5 {vss} {vss vss}}
+    {n 1 1 {d1a x x d1b} {vdd ctail pld ctail vdd}}
+    {nr 0.8 2 {ib} {y vss}}
+}
+lappend rows [list split [concat $p $pc [mirror $p]] [concat $n $nc [mirror $n]]]
+
+# Amplifier capacitors: Miller, CMFB sensing and the two switched sets
+lappend rows [list caps {
+    {za outp 14 0} {outp cmc 4.7 0} {ap bp 3.3 0} {cp dp 3.3 0}
+    {cn dn 3.3 1} {an bn 3.3 1} {outn cmc 4.7 1} {zb outn 14 1}
+}]
+
+# Plan: terminals of every bus and the widest row
+set half 0
+set plans {}
+set buses [dict create]
+foreach row $rows {
+    set kind [lindex $row 0]
+    switch $kind {
+        caps {set plan [plan_caps [lindex $row 1]]}
+        pair {set plan [plan_columns [lindex $row 1]]}
+        split {
+            lassign [plan_row [lindex $row 1]] pplaces pterminals - - phalf
+            lassign [plan_row [lindex $row 2]] nplaces nterminals - - nhalf
+            set plan [list $pplaces $pterminals $nplaces $nterminals [expr {max($phalf, $nhalf)}]]
+        }
+    }
+    lappend plans $plan
+    set index [llength $plans]
+    set half [expr {max($half, [lindex $plan end])}]
+    if {$kind eq "caps"} {
+        foreach terminal [lindex $plan 1] {dict lappend buses $index.strip [lindex $terminal 0]}
+        continue
+    }
+    foreach terminals [list [lindex $plan 1] [lindex $plan 3]] side {p n} {
+        foreach terminal $terminals {
+            lassign $terminal net x type
+            if {$type eq "gate"} {
+                dict lappend buses $index.${side}gate $net
+            } elseif {$kind eq "pair"} {
+                dict lappend buses $index.strip $net
+            } else {
+                dict lappend buses $index.${side}strip $net
+            }
+        }
+    }
+    dict lappend buses $index.ptap vdd
+    dict lappend buses $index.ntap vss
+}
+
+# Trunks: a net on more than one bus gets one, twins at mirrored places
+set seen [dict create]
+dict for {bus nets} $buses {
+    foreach net [lsort -unique $nets] {dict lappend seen $net $bus}
+}
+set trunk [dict create]
+set slot 0
+set edge [expr {$half + 1.0}]
+foreach {left right} $twins {
+    set used 0
+    foreach net [list $left $right] {
+        if {[dict exists $seen $net] && [llength [dict get $seen $net]] > 1} {set used 1}
+    }
+    if {$used} {
+        dict set trunk $left [expr {-$edge - $slot * $trunk_pitch}]
+        dict set trunk $right [expr {$edge + $slot * $trunk_pitch}]
+        incr slot
+    }
+}
+dict for {net list} $seen {
+    if {[llength $list] > 1 && ![dict exists $trunk $net]} {
+        dict set trunk $net [expr {-$edge - $slot * $trunk_pitch}]
+        incr slot
+    }
+}
+
+# Pack nets on tracks, the groups' tracks in order; twins share a track when their
+# spans are apart
+proc pack {args} {
+    global twin trunk
+    set tracks {}
+    set assigned [dict create]
+    foreach terminals $args {
+        set span [dict create]
+        foreach terminal $terminals {
+            lassign $terminal net x
+            set xs [list $x]
+            if {[dict exists $trunk $net]} {lappend xs [dict get $trunk $net]}
+            if {[dict exists $span $net]} {lappend xs {*}[dict get $span $net]}
+            dict set span $net [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
+        }
+        set first [llength $tracks]
+        dict for {net range} $span {
+            if {[dict exists $assigned $net]} continue
+            set group [list $net]
+            set ranges [list $range]
+            if {[dict exists $twin $net] && [dict exists $span [dict get $twin $net]]} {
+                set other [dict get $span [dict get $twin $net]]
+                if {![overlap $range $other]} {
+                    lappend group [dict get $twin $net]
+                    lappend ranges $other
+                }
+            }
+            for {set index $first} {$index < [llength $tracks]} {incr index} {
+                set free 1
+                foreach range $ranges {
+                    foreach used [lindex $tracks $index] {
+                        if {[overlap $range $used]} {set free 0}
+                    }
+                }
+                if {$free} break
+            }
+            if {$index == [llength $tracks]} {lappend tracks {}}
+            lset tracks $index [concat [lindex $tracks $index] $ranges]
+            foreach member $group range $ranges {
+                dict set assigned $member [list $index {*}$range]
+            }
+        }
+    }
+    return [list [llength $tracks] $assigned]
+}
+
+proc overlap {a b} {
+    return [expr {[lindex $a 1] + 0.6 > [lindex $b 0] && [lindex $b 1] + 0.6 > [lindex $a 0]}]
+}
+
+# Drawing
+set segments {}
+
+proc draw_tracks {assigned y0 direction} {
+    global pitch segments
+    dict for {net track} $assigned {
+        lassign $track index x0 x1
+        set y [expr {$y0 + $direction * $index * $pitch}]
+        rect m1 [expr {$x0 - 0.2}] [expr {$y - 0.16}] [expr {$x1 + 0.2}] [expr {$y + 0.16}]
+        lappend segments [list $net $y $x0 $x1]
+    }
+}
+
+# Stubs from each terminal's via to its track; the via sits at the strip end next to
+# the bus, or just beyond the gate contact
+proc stubs {terminals assigned y0 direction y mode} {
+    global pitch
+    foreach terminal $terminals {
+        lassign $terminal net x type w
+        switch $mode {
+            top_strip {set from [expr {$y - $w + 0.16}]}
+            bottom_strip {set from [expr {$y + $w - 0.16}]}
+            top_gate {set from [expr {$y + 0.35}]}
+            bottom_gate {set from [expr {$y - 0.305}]}
+            cap {set from [expr {$y - 2.36}]}
+        }
+        set to [expr {$y0 + $direction * [lindex [dict get $assigned $net] 0] * $pitch}]
+        rect m2 [expr {$x - 0.13}] [expr {min($from, $to) - 0.16}] [expr {$x + 0.13}] [expr {max($from, $to) + 0.16}]
+        via1 $x $to
+        if {$mode ne "cap"} {via1 $x $from}
+    }
+}
+
+proc split {terminals type} {
+    set out {}
+    foreach terminal $terminals {
+        if {[lindex $terminal 2] eq $type} {lappend out $terminal}
+    }
+    return $out
+}
+
+proc widest {places} {
+    set w 0
+    foreach place $places {set w [expr {max($w, [lindex $place 2])}]}
+    return $w
+}
+
+proc tap {kind x0 x1 y} {
+    set contact [expr {$kind eq "n" ? "nsc" : "psc"}]
+    set diffusion [expr {$kind eq "n" ? "nsd" : "psd"}]
+    rect $diffusion [expr {$x0 - 0.2}] [expr {$y - 0.085}] [expr {$x1 + 0.2}] [expr {$y + 0.085}]
+    rect li [expr {$x0 - 0.08}] [expr {$y - 0.085}] [expr {$x1 + 0.08}] [expr {$y + 0.085}]
+    rect $contact $x0 [expr {$y - 0.085}] $x1 [expr {$y + 0.085}]
+    rect m1 [expr {$x0 - 0.1}] [expr {$y - 0.16}] [expr {$x1 + 0.1}] [expr {$y + 0.16}]
+    rect mcon [expr {$x0 + 0.05}] [expr {$y - 0.085}] [expr {$x1 - 0.05}] [expr {$y + 0.085}]
+}
+
+# Magic names a generated cell by a hash of its parameters and draws into a cell of
+# that name if one exists, and two different devices here hashed alike. Rename every
+# generated cell after its instance, so that the next device always gets a new cell.
+proc generate {name device args} {
+    magic::gencell sky130::$device $name {*}$args
+    set def [instance list celldef $name]
+    if {[regexp {_m[0-9]+$} $def]} {error "$name was drawn into $def"}
+    cellname rename $def ${def}_$name
+}
+
+# Diffusion edge at y: the top edge in p rows (gates above), the bottom in n rows
+proc place_devices {places y side} {
+    global models
+    foreach place $places {
+        lassign $place model name w l nf x
+        if {$side eq "top"} {
+            set yll [expr {$y - $w - 0.31}]
+            set contacts {topc 1 botc 0}
+        } else {
+            set yll [expr {$y - 0.44}]
+            set contacts {topc 0 botc 1}
+        }
+        box values [u $x] [u $yll] [u $x] [u $yll]
+        generate $name sky130_fd_pr__[dict get $models $model] \
+            w $w l $l nf $nf guard 0 {*}$contacts
+    }
+}
+
+proc place_caps {places bottom} {
+    foreach place $places {
+        lassign $place top_net bottom_net w flip name x xtop xbottom
+        box values [u $x] [u $bottom] [u $x] [u $bottom]
+        generate $name sky130_fd_pr__cap_mim_m3_1 w $w l $w
+        if {$flip} {
+            select cell $name
+            sideways
+            select clear
+        }
+
+        # top plate down on metal4 to a metal3 island, bottom plate down on metal3; the
+        # island stays 1.34 um from the MIM and 1.2 um from the plate (capm.11, capm.2b)
+        rect m4 [expr {$xtop - 0.25}] [expr {$bottom - 1.9}] [expr {$xtop + 0.25}] [expr {$bottom + 0.6}]
+        rect m3 [expr {$xtop - 0.25}] [expr {$bottom - 2.6}] [expr {$xtop + 0.25}] [expr {$bottom - 1.3}]
+        rect via3 [expr {$xtop - 0.16}] [expr {$bottom - 1.86}] [expr {$xtop + 0.16}] [expr {$bottom - 1.54}]
+        rect m3 [expr {$xbottom - 0.25}] [expr {$bottom - 2.6}] [expr {$xbottom + 0.25}] $bottom
+        set legs [list $xbottom]
+        if {$top_net eq $bottom_net} {
+            set x0 [expr {min($xtop, $xbottom) - 0.25}]
+            set x1 [expr {max($xtop, $xbottom) + 0.25}]
+            rect m3 $x0 [expr {$bottom - 2.6}] $x1 [expr {$bottom - 2.1}]
+        } else {
+            lappend legs $xtop
+        }
+        foreach x $legs {
+            rect m2 [expr {$x - 0.14}] [expr {$bottom - 2.6}] [expr {$x + 0.14}] [expr {$bottom - 2.05}]
+            rect via2 [expr {$x - 0.14}] [expr {$bottom - 2.5}] [expr {$x + 0.14}] [expr {$bottom - 2.22}]
+        }
+    }
+}
+
+load core -silent
+
+set cursor 0
+foreach row $rows plan $plans {
+    set kind [lindex $row 0]
+    if {$kind eq "caps"} {
+        lassign $plan places terminals
+        lassign [pack $terminals] count assigned
+        set bottom [expr {$cursor - 0.6 - [widest $places] - 0.4}]
+        place_caps $places $bottom
+        set y0 [expr {$bottom - 3.2}]
+        stubs $terminals $assigned $y0 -1 $bottom cap
+        draw_tracks $assigned $y0 -1
+        set cursor [expr {$y0 - ($count - 1) * $pitch - 0.16}]
+        continue
+    }
+    lassign $plan pplaces pterminals nplaces nterminals width
+    set pstrips [split $pterminals strip]
+    set nstrips [split $nterminals strip]
+
+    # p row: gate bus, n-tap and devices
+    set gates [split $pterminals gate]
+    lassign [pack $gates] count assigned
+    set yp [expr {$cursor - 0.4 - 1.5 - ($count - 1) * $pitch}]
+    set pwmax [widest $pplaces]
+    place_devices $pplaces $yp top
+    rect nwell [expr {-$width - 0.4}] [expr {$yp - $pwmax - 0.5}] [expr {$width + 0.4}] [expr {$yp + 1.5}]
+    tap n [expr {-$width}] $width [expr {$yp + 1.0}]
+    lappend segments [list vdd [expr {$yp + 1.0}] [expr {-$width}] $width]
+    stubs $gates $assigned [expr {$yp + 1.5}] 1 $yp top_gate
+    draw_tracks $assigned [expr {$yp + 1.5}] 1
+
+    # strip buses: one shared, p-only nets on top and n-only nets at the bottom, or
+    # one for each row
+    set y0 [expr {$yp - $pwmax - 0.9}]
+    if {$kind eq "pair"} {
+        set pnets [lsort -unique [lmap terminal $pstrips {lindex $terminal 0}]]
+        set nnets [lsort -unique [lmap terminal $nstrips {lindex $terminal 0}]]
+        set groups {{} {} {}}
+        foreach terminal [concat $pstrips $nstrips] {
+            set net [lindex $terminal 0]
+            set group [expr {$net ni $nnets ? 0 : ($net ni $pnets ? 2 : 1)}]
+            lset groups $group [concat [lindex $groups $group] [list $terminal]]
+        }
+        lassign [pack {*}$groups] count assigned
+        stubs $pstrips $assigned $y0 -1 $yp top_strip
+        draw_tracks $assigned $y0 -1
+        set y0n $y0
+    } else {
+        lassign [pack $pstrips] count assigned
+        stubs $pstrips $assigned $y0 -1 $yp top_strip
+        draw_tracks $assigned $y0 -1
+        set y0n [expr {$y0 - $count * $pitch - 0.2}]
+        lassign [pack $nstrips] count assigned
+        draw_tracks $assigned $y0n -1
+    }
+    set nwmax [widest $nplaces]
+    set yn [expr {$y0n - ($count - 1) * $pitch - 0.9 - $nwmax}]
+    stubs $nstrips $assigned $y0n -1 $yn bottom_strip
+
+    # n row: devices, p-tap and gate bus
+    place_devices $nplaces $yn bottom
+    tap p [expr {-$width}] $width [expr {$yn - 1.0}]
+    lappend segments [list vss [expr {$yn - 1.0}] [expr {-$width}] $width]
+    set gates [split $nterminals gate]
+    lassign [pack $gates] count assigned
+    stubs $gates $assigned [expr {$yn - 1.5}] -1 $yn bottom_gate
+    draw_tracks $assigned [expr {$yn - 1.5}] -1
+    set cursor [expr {$yn - 1.5 - ($count - 1) * $pitch - 0.16}]
+}
+
+# Trunks, with each track or tap band run out to its net's trunk
+set ends [dict create]
+foreach segment $segments {
+    lassign $segment net y x0 x1
+    if {![dict exists $trunk $net]} continue
+    set x [dict get $trunk $net]
+    rect m1 [expr {min($x, $x0) - 0.2}] [expr {$y - 0.16}] [expr {max($x, $x1) + 0.2}] [expr {$y + 0.16}]
+    via1 $x $y
+    dict lappend ends $net $y
+}
+dict for {net ys} $ends {
+    set x [dict get $trunk $net]
+    rect m2 [expr {$x - 0.16}] [expr {[tcl::mathfunc::min {*}$ys] - 0.16}] [expr {$x + 0.16}] [expr {[tcl::mathfunc::max {*}$ys] + 0.16}]
+}
+
+# Port labels on each port's trunk, or on its track
+set index 0
+foreach net $ports {
+    incr index
+    if {[dict exists $ends $net]} {
+        set x [dict get $trunk $net]
+        set y [tcl::mathfunc::max {*}[dict get $ends $net]]
+        box values [u [expr {$x - 0.13}]] [u [expr {$y - 0.13}]] [u [expr {$x + 0.13}]] [u [expr {$y + 0.13}]]
+        label $net c metal2
+    } else {
+        foreach segment $segments {
+            lassign $segment name y x0
+            if {$name eq $net} break
+        }
+        box values [u $x0] [u [expr {$y - 0.13}]] [u [expr {$x0 + 0.26}]] [u [expr {$y + 0.13}]]
+        label $net c metal1
+    }
+    port make $index
+}
+
+select top cell
+gds write build/layout/core.gds
+quit -noprompt
