@@ -51,8 +51,8 @@ xbiasb slow ibb1 ibb2 ibb3 vdd 0 bias
 * and 5 amplify with p2 high, stages 2, 4 and 6 with p1 high, and the gap reset is open.
 *
 * Probes vdp and vdn open the differential loop at the amplifier inputs, and idp and idn
-* inject Tian's test current on the summing side. igp and igc drive the check current for
-* the probed copy into the amplifier's pld and cmc.
+* inject Tian's test current on the summing side. In stages 3 to 6, igp and igc drive the
+* check current for the probed copy into the amplifier's pld and cmc.
 *
 * The summing nodes and the CMFB gate node (cmc) float at DC. Each gets its operating point
 * through a 1 GH inductor from a behavioural source: the summing node the value that charge
@@ -60,38 +60,35 @@ xbiasb slow ibb1 ibb2 ibb3 vdd 0 bias
 * capacitors give once refreshed. The inductors are open over the swept band, which starts
 * at 10 kHz, so the loops see only the circuit.
 
+* Stages 1 and 2 are the drawn core, whose loop opens between the stage side (sump, sumn)
+* and the amplifier side (ampp, ampn) of its summing nodes.
+
 * stage 1
-xamp1 gn1 gp1 rp1 rn1 vcm iba1 0 vdd vdd 0 0 vdd vdd 0 ota
+xcore1 vcm vcm rp1 rn1 sp1 sn1 gp1 gn1 0 0 0 0 vrefp vrefn vcm iba1 0 vdd vdd 0 0 vdd vdd 0 0 vdd vdd 0 core
 vdp1 sp1 gp1 dc 0 ac 0
 vdn1 sn1 gn1 dc 0 ac 0
 idp1 0 sp1 dc 0 ac 0
 idn1 0 sn1 dc 0 ac 0
-igp1 0 xamp1.pld dc 0 ac 0
-igc1 0 xamp1.cmc dc 0 ac 0
 lsp1 sp1 qp1 1e9
 lsn1 sn1 qn1 1e9
 bsp1 qp1 0 v=(v(vcm)+v(rp1))/2
 bsn1 qn1 0 v=(v(vcm)+v(rn1))/2
-lcm1 xamp1.cmc cq1 1e9
+lcm1 xcore1.xamp.cmc cq1 1e9
 bcm1 cq1 0 v=v(iba1)+(v(rp1)+v(rn1))/2-v(vcm)
-xnet1 vcm vcm sp1 sn1 rp1 rn1 0 0 0 0 vrefp vrefn vcm 0 vdd vdd 0 0 vdd vdd 0 0 vdd vdd 0 core_stages
 xload1 rp1 rn1 t3 t5 vrefp vrefn vcm 0 vdd vdd 0 0 vdd vdd 0 vdd 0 mid_load
 
 * stage 2
-xamp2 gn2 gp2 rp2 rn2 vcm ibb1 vdd 0 0 vdd 0 vdd vdd 0 ota
+xcore2 vcm vcm rp2 rn2 sp2 sn2 gp2 gn2 0 0 0 0 vrefp vrefn vcm ibb1 vdd 0 0 vdd vdd 0 0 vdd 0 vdd vdd 0 core
 vdp2 sp2 gp2 dc 0 ac 0
 vdn2 sn2 gn2 dc 0 ac 0
 idp2 0 sp2 dc 0 ac 0
 idn2 0 sn2 dc 0 ac 0
-igp2 0 xamp2.pld dc 0 ac 0
-igc2 0 xamp2.cmc dc 0 ac 0
 lsp2 sp2 qp2 1e9
 lsn2 sn2 qn2 1e9
 bsp2 qp2 0 v=(v(vcm)+v(rp2))/2
 bsn2 qn2 0 v=(v(vcm)+v(rn2))/2
-lcm2 xamp2.cmc cq2 1e9
+lcm2 xcore2.xamp.cmc cq2 1e9
 bcm2 cq2 0 v=v(ibb1)+(v(rp2)+v(rn2))/2-v(vcm)
-xnet2 vcm vcm sp2 sn2 rp2 rn2 0 0 0 0 vrefp vrefn vcm vdd 0 0 vdd vdd 0 0 vdd 0 vdd vdd 0 core_stages
 xload2 rp2 rn2 t3 t5 vrefp vrefn vcm vdd 0 0 vdd vdd 0 0 vdd vdd 0 mid_load
 
 * stage 3
@@ -164,6 +161,10 @@ xload6 rp6 rn6 t2 t3 t4 t5 t6 0 vdd vdd 0 last_load
 
 * The same configurations around the probed copy, with bias blocks of their own so the two
 * sets do not couple. Probe vpl opens the first-stage CM loop, vcg the output CMFB.
+*
+* The copy of amplifier 1 (stages 1 and 2) sits on the schematic stage network with the wire
+* loads that were estimated before the core was drawn (cw*), because the drawn core has no
+* port on pld or cmc to open. Its common-mode margins are the schematic's.
 xbiasc slow ibca1 ibca2 ibca3 vdd 0 bias
 xbiasd slow ibcb1 ibcb2 ibcb3 vdd 0 bias
 
@@ -180,6 +181,10 @@ bcsn1 cqn1 0 v=(v(vcm)+v(crn1))/2
 lccm1 cm1 ccq1 1e9
 bccm1 ccq1 0 v=v(ibca1)+(v(crp1)+v(crn1))/2-v(vcm)
 xcnet1 vcm vcm csp1 csn1 crp1 crn1 0 0 0 0 vrefp vrefn vcm 0 vdd vdd 0 0 vdd vdd 0 0 vdd vdd 0 core_stages
+cwsp1 csp1 0 8f
+cwsn1 csn1 0 8f
+cwop1 crp1 0 25f
+cwon1 crn1 0 25f
 xcload1 crp1 crn1 t3 t5 vrefp vrefn vcm 0 vdd vdd 0 0 vdd vdd 0 vdd 0 mid_load
 
 * stage 2, probed copy
@@ -195,6 +200,10 @@ bcsn2 cqn2 0 v=(v(vcm)+v(crn2))/2
 lccm2 cm2 ccq2 1e9
 bccm2 ccq2 0 v=v(ibcb1)+(v(crp2)+v(crn2))/2-v(vcm)
 xcnet2 vcm vcm csp2 csn2 crp2 crn2 0 0 0 0 vrefp vrefn vcm vdd 0 0 vdd vdd 0 0 vdd 0 vdd vdd 0 core_stages
+cwsp2 csp2 0 8f
+cwsn2 csn2 0 8f
+cwop2 crp2 0 25f
+cwon2 crn2 0 25f
 xcload2 crp2 crn2 t3 t5 vrefp vrefn vcm vdd 0 0 vdd vdd 0 0 vdd vdd 0 mid_load
 
 * stage 3, probed copy
@@ -258,8 +267,8 @@ xcnet6 vcm vcm csp6 csn6 crp6 crn6 0 0 0 0 vrefp vrefn vcm vdd 0 0 vdd vdd 0 0 v
 xcload6 crp6 crn6 t2 t3 t4 t5 t6 0 vdd vdd 0 last_load
 
 * Start the outputs at vcm and cmc near the bias gate
-.nodeset v(rp1)=0.9 v(rn1)=0.9 v(xamp1.cmc)=0.75
-.nodeset v(rp2)=0.9 v(rn2)=0.9 v(xamp2.cmc)=0.75
+.nodeset v(rp1)=0.9 v(rn1)=0.9 v(xcore1.xamp.cmc)=0.75
+.nodeset v(rp2)=0.9 v(rn2)=0.9 v(xcore2.xamp.cmc)=0.75
 .nodeset v(rp3)=0.9 v(rn3)=0.9 v(xamp3.cmc)=0.75
 .nodeset v(rp4)=0.9 v(rn4)=0.9 v(xamp4.cmc)=0.75
 .nodeset v(rp5)=0.9 v(rn5)=0.9 v(xamp5.cmc)=0.75
@@ -300,15 +309,17 @@ iclatch11 xcload5.xflash.xlow.oa 0 dc 1u
 iclatch12 xcload5.xflash.xmid.oa 0 dc 1u
 iclatch13 xcload5.xflash.xhigh.ob 0 dc 1u
 
-.options klu
+* Tie every node to ground through 1 TOhm, so the operating point converges by Newton alone.
+* Without it ngspice spent about 25 s a solution in gmin stepping, five solutions a run.
+.options klu rshunt=1e12
 
 .control
 set num_threads=1
 save
-+ v(sp1) v(sn1) v(gp1) v(gn1) vdp1#branch vdn1#branch v(xamp1.tail)
-+ v(pl1) v(plg1) vpl1#branch v(cm1) v(cmg1) vcg1#branch v(xamp1.pld) v(xamp1.cmc)
-+ v(sp2) v(sn2) v(gp2) v(gn2) vdp2#branch vdn2#branch v(xamp2.tail)
-+ v(pl2) v(plg2) vpl2#branch v(cm2) v(cmg2) vcg2#branch v(xamp2.pld) v(xamp2.cmc)
++ v(sp1) v(sn1) v(gp1) v(gn1) vdp1#branch vdn1#branch v(xcore1.xamp.tail)
++ v(pl1) v(plg1) vpl1#branch v(cm1) v(cmg1) vcg1#branch
++ v(sp2) v(sn2) v(gp2) v(gn2) vdp2#branch vdn2#branch v(xcore2.xamp.tail)
++ v(pl2) v(plg2) vpl2#branch v(cm2) v(cmg2) vcg2#branch
 + v(sp3) v(sn3) v(gp3) v(gn3) vdp3#branch vdn3#branch v(xamp3.tail)
 + v(pl3) v(plg3) vpl3#branch v(cm3) v(cmg3) vcg3#branch v(xamp3.pld) v(xamp3.cmc)
 + v(sp4) v(sn4) v(gp4) v(gn4) vdp4#branch vdn4#branch v(xamp4.tail)
@@ -320,9 +331,9 @@ save
 
 * Find the smallest tail voltage at the operating point
 op
-let tail = v(xamp1.tail)
-if v(xamp2.tail) < tail
-  let tail = v(xamp2.tail)
+let tail = v(xcore1.xamp.tail)
+if v(xcore2.xamp.tail) < tail
+  let tail = v(xcore2.xamp.tail)
 end
 if v(xamp3.tail) < tail
   let tail = v(xamp3.tail)
@@ -366,6 +377,8 @@ foreach k 1 2 3 4 5 6
   alter idn$k acmag = 0
   alter vcg$k acmag = 0
   alter ipl$k acmag = 1
+end
+foreach k 3 4 5 6
   alter igp$k acmag = 1
 end
 ac dec 20 10k 3g
@@ -373,8 +386,10 @@ ac dec 20 10k 3g
 * Inject the output CMFB test current into the copies and into the amplifiers
 foreach k 1 2 3 4 5 6
   alter ipl$k acmag = 0
-  alter igp$k acmag = 0
   alter icg$k acmag = 1
+end
+foreach k 3 4 5 6
+  alter igp$k acmag = 0
   alter igc$k acmag = 1
 end
 ac dec 20 10k 3g
@@ -403,24 +418,8 @@ foreach k 1 2 3 4 5 6
   let tcm$k = (ac2.tvcm$k * ticm$k - 1)/(ac2.tvcm$k + ticm$k + 2)
 end
 
-* Check that the copy answers the test current as the amplifier does
+* Check that the copy answers the test current as the amplifier does, stages 3 to 6
 let worst = 0
-let gap = vecmax(abs(ac3.v(xamp1.pld)-ac3.v(pl1))/abs(ac3.v(pl1)))
-if gap > worst
-  let worst = gap
-end
-let gap = vecmax(abs(ac4.v(xamp1.cmc)-ac4.v(cm1))/abs(ac4.v(cm1)))
-if gap > worst
-  let worst = gap
-end
-let gap = vecmax(abs(ac3.v(xamp2.pld)-ac3.v(pl2))/abs(ac3.v(pl2)))
-if gap > worst
-  let worst = gap
-end
-let gap = vecmax(abs(ac4.v(xamp2.cmc)-ac4.v(cm2))/abs(ac4.v(cm2)))
-if gap > worst
-  let worst = gap
-end
 let gap = vecmax(abs(ac3.v(xamp3.pld)-ac3.v(pl3))/abs(ac3.v(pl3)))
 if gap > worst
   let worst = gap
