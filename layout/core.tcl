@@ -6,9 +6,11 @@
 # the left and their twins on the right at the mirrored place, so that the two sides'
 # wires are mirror images wherever the rows are.
 
+# Twins, in the order their trunks take slots outward from the rows; each top-plate
+# trunk runs between its stage's Cs and Cf trunks
 set twins {
     vinp vinn outp outn sump sumn ampn ampp vrefp vrefn
-    topp1 topn1 csp1 csn1 cfp1 cfn1 topp2 topn2 csp2 csn2 cfp2 cfn2
+    csp2 csn2 topp2 topn2 cfp2 cfn2 csp1 csn1 topp1 topn1 cfp1 cfn1
     da_dacp da_dacn db_dacp db_dacn dc_dacp dc_dacn
     d1a d1b za zb ap an bp bn cp cn dp dn
 }
@@ -176,24 +178,39 @@ proc plan_caps {units} {
 # Rows, top to bottom
 set rows {}
 
-# Stage capacitors: stage 1 cross-coupled per side, stage 2 mirrored, dummy ring
+# Stage capacitors: stage 1 cross-coupled per side, stage 2 mirrored, dummy ring. The
+# third item orders each bus. Stage 1's top-plate track lies between its Cs and Cf
+# tracks, which swap sides from row to row, so the wiring adds the same to both.
+# Stage 2 has one row, so a shield keeps its top-plate track apart, and each side's
+# two units are drawn as mirror images with their bottom-plate leads facing.
 set dl {vss vss 6.77 0}
 set dr {vss vss 6.77 1}
 set dummies [list $dl $dl $dl $dr $dr $dr]
-lappend rows [list caps $dummies]
-lappend rows [list caps [list $dl {topp1 csp1 6.77 0} {topp1 cfp1 6.77 0} {topn1 cfn1 6.77 1} {topn1 csn1 6.77 1} $dr]]
-lappend rows [list caps [list $dl {topp1 cfp1 6.77 0} {topp1 csp1 6.77 0} {topn1 csn1 6.77 1} {topn1 cfn1 6.77 1} $dr]]
-lappend rows [list caps [list $dl {topp2 csp2 6.77 0} {topp2 cfp2 6.77 0} {topn2 cfn2 6.77 1} {topn2 csn2 6.77 1} $dr]]
-lappend rows [list caps $dummies]
+lappend rows [list caps $dummies vss]
+lappend rows [list caps [list $dl {topp1 csp1 6.77 0} {topp1 cfp1 6.77 0} \
+    {topn1 cfn1 6.77 1} {topn1 csn1 6.77 1} $dr] {csp1 topp1 cfp1 vss}]
+lappend rows [list caps [list $dl {topp1 cfp1 6.77 0} {topp1 csp1 6.77 0} \
+    {topn1 csn1 6.77 1} {topn1 cfn1 6.77 1} $dr] {cfp1 topp1 csp1 vss}]
+lappend rows [list caps [list $dl {topp2 csp2 6.77 0} {topp2 cfp2 6.77 1} \
+    {topn2 cfn2 6.77 0} {topn2 csn2 6.77 1} $dr] {topp2 vss csp2 cfp2}]
+lappend rows [list caps $dummies vss]
 
-# Stage switches and gap reset
+# Stage switches and gap reset, from the output side at the edges to the summing side
+# at the centre; no summing-side strip stands next to an output or reference strip.
+# Every strip crosses the whole bus, so the summing-side and output-side tracks run
+# across both halves: a crossing on one side then meets the same crossing with the
+# other side's twin, and the two cancel in the differential charge. Grounded shields
+# part the summing-side tracks at the edges from the output-side ones in the middle.
 set left [tgates {
-    {outp csp2 p2 p2b 1} {outp cfp2 p2 p2b 1} {topp2 vcm p2a p2ab 1}
-    {topp2 sump p1 p1b 2} {cfp2 outp p1 p1b 2}
-    {vinp csp1 p1 p1b 2} {vinp cfp1 p1 p1b 2} {topp1 vcm p1a p1ab 2}
-    {topp1 sump p2 p2b 3} {cfp1 outp p2 p2b 3} {outp outn pg pgb 1}
+    {csp2 outp p2 p2b 1} {outp cfp2 p2 p2b 1} {cfp2 outp p1 p1b 2}
+    {cfp1 outp p2 p2b 3} {outp outn pg pgb 1}
+    {vinp cfp1 p1 p1b 2} {vinp csp1 p1 p1b 2} {vcm topp2 p2a p2ab 1}
+    {topp2 sump p1 p1b 2} {topp1 vcm p1a p1ab 2} {topp1 sump p2 p2b 3}
 }]
-lappend rows [list pair [concat $left [tgates {{sump sumn pg pgb 1}}] [mirror_columns $left]]]
+set order {
+    topp1 sump topp2 vss csp2 cfp2 outp vcm outn csp1 cfp1 vss topn2 sumn topn1 vinp
+}
+lappend rows [list pair [concat $left [tgates {{sump sumn pg pgb 1}}] [mirror_columns $left]] $order]
 
 # Reference selection, two for stage 1 and one for stage 2. In the shared strip bus a
 # p strip over an n strip of another net must have its track above, so the decode
@@ -228,14 +245,14 @@ lappend rows [list pair [concat $left $gap [mirror_columns $left]]]
 # Amplifier: loads, second stage and nulling devices mirrored, input pair ABBA with
 # dummies at its ends. The two rows share no strip bus because their devices differ.
 set p {
-    {p 3.5 0.35 {y y y y} {d1a za d1a za d1a}}
+    {p 1.75 0.35 {y y y y} {d1a za d1a za d1a}}
     {p 5 1 {d1a d1a d1a d1a d1a d1a d1a d1a} {vdd outp vdd outp vdd outp vdd outp vdd}}
     {p 2.5 1 {vdd pld pld} {vdd vdd d1a vdd}}
 }
 set pc {
     {p 2.22 1 {x x} {x vdd x}}
     {p 2.5 1 {pld} {pld vdd}}
-    {p 1.55 0.35 {y} {y x}}
+    {p 0.5 0.35 {y} {y x}}
 }
 set n {
     {nr 3.6 2 {cmc cmc} {outp vss outp}}
@@ -252,8 +269,8 @@ lappend rows [list split [concat $p $pc [mirror $p]] [concat $n $nc [mirror $n]]
 
 # Amplifier capacitors: Miller, CMFB sensing and the two switched sets
 lappend rows [list caps {
-    {za outp 14 0} {outp cmc 4.7 0} {ap bp 3.3 0} {cp dp 3.3 0}
-    {cn dn 3.3 1} {an bn 3.3 1} {outn cmc 4.7 1} {zb outn 14 1}
+    {za outp 14.85 0} {outp cmc 4.7 0} {ap bp 3.3 0} {cp dp 3.3 0}
+    {cn dn 3.3 1} {an bn 3.3 1} {outn cmc 4.7 1} {zb outn 14.85 1}
 }]
 
 # Plan: terminals of every bus and the widest row
@@ -366,17 +383,65 @@ proc pack {args} {
     return [list [llength $tracks] $assigned]
 }
 
+# Tracks in a fixed order. A net listed without its twin shares a track with it, each
+# on its own half, spanning the whole half (equal) or its own terminals and trunk.
+# Another net with a trunk runs across the whole bus, and one without spans its own
+# terminals. A net listed again gets a grounded shield track, and - leaves one empty.
+proc across {order terminals equal} {
+    global trunk twin
+    set own [dict create]
+    foreach terminal $terminals {
+        dict lappend own [lindex $terminal 0] [lindex $terminal 1]
+    }
+    set xs [lmap terminal $terminals {expr {abs([lindex $terminal 1])}}]
+    set inner [tcl::mathfunc::min {*}$xs]
+    set reach [tcl::mathfunc::max {*}$xs]
+    foreach net $order {
+        if {[dict exists $twin $net] && [dict exists $trunk $net]} {
+            set reach [expr {max($reach, abs([dict get $trunk $net]))}]
+        }
+    }
+
+    set assigned [dict create]
+    set index -1
+    foreach net $order {
+        incr index
+        if {$net eq "-"} continue
+        if {[dict exists $assigned $net]} {
+            dict set assigned shield$index [list $index -$reach $reach $net]
+        } elseif {[dict exists $twin $net] && [dict get $twin $net] ni $order} {
+            set xs [list $inner $reach]
+            if {!$equal} {
+                set xs [lmap x [dict get $own $net] {expr {abs($x)}}]
+                if {[dict exists $trunk $net]} {lappend xs [expr {abs([dict get $trunk $net])}]}
+            }
+            set x0 [tcl::mathfunc::min {*}$xs]
+            set x1 [tcl::mathfunc::max {*}$xs]
+            dict set assigned $net [list $index -$x1 -$x0]
+            dict set assigned [dict get $twin $net] [list $index $x0 $x1]
+        } elseif {[dict exists $trunk $net] || ![dict exists $own $net]} {
+            dict set assigned $net [list $index -$reach $reach]
+        } else {
+            set xs [dict get $own $net]
+            dict set assigned $net [list $index [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
+        }
+    }
+    return [list [incr index] $assigned]
+}
+
 proc overlap {a b} {
     return [expr {[lindex $a 1] + 0.6 > [lindex $b 0] && [lindex $b 1] + 0.6 > [lindex $a 0]}]
 }
 
 # Drawing
 set segments {}
+set stretch [dict create]
 
 proc draw_tracks {assigned y0 direction} {
     global pitch segments
     dict for {net track} $assigned {
-        lassign $track index x0 x1
+        lassign $track index x0 x1 shield
+        if {$shield ne ""} {set net $shield}
         set y [expr {$y0 + $direction * $index * $pitch}]
         rect m1 [expr {$x0 - 0.2}] [expr {$y - 0.16}] [expr {$x1 + 0.2}] [expr {$y + 0.16}]
         lappend segments [list $net $y $x0 $x1]
@@ -494,7 +559,11 @@ foreach row $rows plan $plans {
     set kind [lindex $row 0]
     if {$kind eq "caps"} {
         lassign $plan places terminals
-        lassign [pack $terminals] count assigned
+        if {[llength $row] > 2} {
+            lassign [across [lindex $row 2] $terminals 1] count assigned
+        } else {
+            lassign [pack $terminals] count assigned
+        }
         set bottom [expr {$cursor - 0.6 - [widest $places] - 0.4}]
         place_caps $places $bottom
         set y0 [expr {$bottom - 3.2}]
@@ -531,7 +600,17 @@ foreach row $rows plan $plans {
             set group [expr {$net ni $nnets ? 0 : ($net ni $pnets ? 2 : 1)}]
             lset groups $group [concat [lindex $groups $group] [list $terminal]]
         }
-        lassign [pack {*}$groups] count assigned
+        set order [lindex $row 2]
+        if {$order ne ""} {
+            lassign [across $order [concat $pstrips $nstrips] 0] count assigned
+
+            # run the trunks over the whole bus, so every trunk crosses every track
+            foreach net $order {
+                dict lappend stretch $net $y0 [expr {$y0 - ($count - 1) * $pitch}]
+            }
+        } else {
+            lassign [pack {*}$groups] count assigned
+        }
         stubs $pstrips $assigned $y0 -1 $yp top_strip
         draw_tracks $assigned $y0 -1
         set y0n $y0
@@ -570,6 +649,15 @@ foreach segment $segments {
 }
 dict for {net ys} $ends {
     set x [dict get $trunk $net]
+
+    # give twin trunks the same height, so the two sides see the same wiring
+    set pair [list $net]
+    if {[dict exists $twin $net]} {lappend pair [dict get $twin $net]}
+    foreach name $pair {
+        foreach extent [list $ends $stretch] {
+            if {[dict exists $extent $name]} {lappend ys {*}[dict get $extent $name]}
+        }
+    }
     rect m2 [expr {$x - 0.16}] [expr {[tcl::mathfunc::min {*}$ys] - 0.16}] [expr {$x + 0.16}] [expr {[tcl::mathfunc::max {*}$ys] + 0.16}]
 }
 

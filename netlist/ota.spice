@@ -43,8 +43,9 @@ xcdio pld pld vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.5 l=1 as=0.725 ad=0.725 ps
 * Second-stage replica
 * xrep runs at the current density of xouta, so x is the second stage's gate voltage.
 xrep x x vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4.44 l=1 as=1.288 ad=1.288 ps=9.46 pd=9.46
-* same overdrive as xouta, one Vsg below x; its gate voltage biases the nulling devices
-xzrep y y x vdd sky130_fd_pr__pfet_01v8_lvt w=1.55 l=0.35 as=0.45 ad=0.45 ps=3.68 pd=3.68
+* one Vsg below x; its gate voltage biases the nulling devices. 0.5/0.35 keeps it near
+* strong inversion in the slow mode, where 1.55/0.35 sat in weak inversion at ss_cold
+xzrep y y x vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 as=0.145 ad=0.145 ps=1.58 pd=1.58
 * 0.4x the bias diode, 2 uA
 xrsink y ib vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=2 as=0.232 ad=0.232 ps=2.18 pd=2.18
 
@@ -58,18 +59,15 @@ xsinka outp cmc vss vss sky130_fd_pr__nfet_01v8 w=7.2 l=2 as=2.088 ad=2.088 ps=1
 xsinkb outn cmc vss vss sky130_fd_pr__nfet_01v8 w=7.2 l=2 as=2.088 ad=2.088 ps=14.98 pd=14.98
 
 * Miller compensation
-* The nulling device has the Vsg of xzrep, whose overdrive matches xouta's, so its
-* resistance follows 1/gm of the second stage in both modes. It runs near weak inversion,
-* where the few tens of mV that d1 sits below x raise its resistance several times, so it
-* is 14/0.35. The 40/1 second stage puts four times the gate area on d1, and the higher
-* resistance moves the zero onto that lower pole: at 20/0.35 stage 1 kept 63 degrees at
-* ff_hot. At 7/0.35, with the earlier 20/0.5 second stage, the zero fell under the
-* crossover and the loop gain flattened.
-xnula d1a y za vdd sky130_fd_pr__pfet_01v8_lvt w=14 l=0.35 as=4.06 ad=4.06 ps=28.58 pd=28.58
-xnulb d1b y zb vdd sky130_fd_pr__pfet_01v8_lvt w=14 l=0.35 as=4.06 ad=4.06 ps=28.58 pd=28.58
-* 400 fF, to keep the crossover under the pole that the 40/1 gate puts on d1
-xcca za outp sky130_fd_pr__cap_mim_m3_1 w=14 l=14
-xccb zb outn sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+* The nulling device has the Vsg of xzrep, so its resistance follows 1/gm of the second
+* stage in both modes. 7/0.35 balances two limits, seen with 400 fF: wider devices cost
+* margin at ff_hot (11/0.35 gave 62.5 degrees), and narrower ones put the zero under the
+* crossover at ss_cold in the slow mode, where the loop gain flattens (5/0.35 gave 62.5).
+xnula d1a y za vdd sky130_fd_pr__pfet_01v8_lvt w=7 l=0.35 as=2.03 ad=2.03 ps=14.58 pd=14.58
+xnulb d1b y zb vdd sky130_fd_pr__pfet_01v8_lvt w=7 l=0.35 as=2.03 ad=2.03 ps=14.58 pd=14.58
+* 450 fF, to keep the crossover under the pole that the 40/1 gate puts on d1
+xcca za outp sky130_fd_pr__cap_mim_m3_1 w=14.85 l=14.85
+xccb zb outn sky130_fd_pr__cap_mim_m3_1 w=14.85 l=14.85
 
 * Gap reset of the first stage
 * Without it the Miller capacitors keep the last residue and drive the output back to it.
