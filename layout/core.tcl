@@ -201,6 +201,8 @@ lappend rows [list caps $dummies vss]
 # across both halves: a crossing on one side then meets the same crossing with the
 # other side's twin, and the two cancel in the differential charge. Grounded shields
 # part the summing-side tracks at the edges from the output-side ones in the middle.
+# Each output track has a shield on its outer side and an empty track on its inner
+# side, so outp and outn meet the same neighbours.
 set left [tgates {
     {csp2 outp p2 p2b 1} {outp cfp2 p2 p2b 1} {cfp2 outp p1 p1b 2}
     {cfp1 outp p2 p2b 3} {outp outn pg pgb 1}
@@ -208,11 +210,13 @@ set left [tgates {
     {topp2 sump p1 p1b 2} {topp1 vcm p1a p1ab 2} {topp1 sump p2 p2b 3}
 }]
 set order {
-    topp1 sump topp2 vss csp2 cfp2 outp vcm outn csp1 cfp1 vss topn2 sumn topn1 vinp
+    topp1 sump topp2 vss csp2 cfp2 vss outp - vcm - outn vss csp1 cfp1 vss topn2 sumn topn1 vinp
 }
 lappend rows [list pair [concat $left [tgates {{sump sumn pg pgb 1}}] [mirror_columns $left]] $order]
 
-# Reference selection, two for stage 1 and one for stage 2. In the shared strip bus a
+# Reference selection, two for stage 1 and one for stage 2. Stage 2's stands on the
+# axis and stage 1's second one is drawn mirrored, so that the row is its own mirror
+# image. In the shared strip bus a
 # p strip over an n strip of another net must have its track above, so the decode
 # columns pair vdd and p-only nets over nets shared with the n row.
 proc dacsel {tag botp botn hi lo pa pab} {
@@ -232,14 +236,14 @@ proc dacsel {tag botp botn hi lo pa pab} {
     return [concat $left $decode $right]
 }
 lappend rows [list pair [concat [dacsel da_ csp1 csn1 hi1 lo1 p2 p2b] \
-    [dacsel db_ csp1 csn1 hi1 lo1 p2 p2b] [dacsel dc_ csp2 csn2 hi2 lo2 p1 p1b]]]
+    [dacsel dc_ csp2 csn2 hi2 lo2 p1 p1b] [mirror_columns [dacsel db_ csp1 csn1 hi1 lo1 p2 p2b]]]]
 
 # Amplifier: CMFB switches and first-stage gap reset
 set left [tgates {
     {ap vcm p1 p1b 1} {bp ib p1 p1b 1} {ap outp p2 p2b 1} {bp cmc p2 p2b 1}
     {cp vcm p2 p2b 1} {dp ib p2 p2b 1} {cp outp p1 p1b 1} {dp cmc p1 p1b 1}
 }]
-set gap {{{pr 4 0.35 {d1b} {d1a pgb}} {}}}
+set gap {{{p 5.7 0.5 {pgb} {d1a d1b}} {}}}
 lappend rows [list pair [concat $left $gap [mirror_columns $left]]]
 
 # Amplifier: loads, second stage and nulling devices mirrored, input pair ABBA with
@@ -267,14 +271,17 @@ set nc {
 }
 lappend rows [list split [concat $p $pc [mirror $p]] [concat $n $nc [mirror $n]]]
 
-# Amplifier capacitors: Miller, CMFB sensing and the two switched sets
+# Amplifier capacitors: Miller and CMFB sensing next to the amplifier, the two
+# switched sets below, so the output trunks end at the first of the two rows
 lappend rows [list caps {
-    {za outp 14.85 0} {outp cmc 4.7 0} {ap bp 3.3 0} {cp dp 3.3 0}
-    {cn dn 3.3 1} {an bn 3.3 1} {outn cmc 4.7 1} {zb outn 14.85 1}
+    {za outp 14.85 0} {outp cmc 4.7 0} {outn cmc 4.7 1} {zb outn 14.85 1}
+}]
+lappend rows [list caps {
+    {ap bp 3.3 0} {cp dp 3.3 0} {cn dn 3.3 1} {an bn 3.3 1}
 }]
 
 # Plan: terminals of every bus and the widest row
-set half 0
+set halves {}
 set plans {}
 set buses [dict create]
 foreach row $rows {
@@ -290,7 +297,7 @@ foreach row $rows {
     }
     lappend plans $plan
     set index [llength $plans]
-    set half [expr {max($half, [lindex $plan end])}]
+    lappend halves [lindex $plan end]
     if {$kind eq "caps"} {
         foreach terminal [lindex $plan 1] {dict lappend buses $index.strip [lindex $terminal 0]}
         continue
@@ -311,29 +318,44 @@ foreach row $rows {
     dict lappend buses $index.ntap vss
 }
 
-# Trunks: a net on more than one bus gets one, twins at mirrored places
+# Trunks: a net on more than one bus gets one, twins at mirrored places. Each trunk
+# stands just clear of the rows that it passes, and no nearer than the one before.
 set seen [dict create]
 dict for {bus nets} $buses {
     foreach net [lsort -unique $nets] {dict lappend seen $net $bus}
 }
+proc clearance {nets} {
+    global seen halves
+    set rows {}
+    foreach net $nets {
+        if {![dict exists $seen $net]} continue
+        foreach bus [dict get $seen $net] {lappend rows [expr {[scan $bus %d] - 1}]}
+    }
+    set widest 0
+    for {set row [tcl::mathfunc::min {*}$rows]} {$row <= [tcl::mathfunc::max {*}$rows]} {incr row} {
+        set widest [expr {max($widest, [lindex $halves $row])}]
+    }
+    return [expr {$widest + 1.0}]
+}
 set trunk [dict create]
-set slot 0
-set edge [expr {$half + 1.0}]
+set next 0
 foreach {left right} $twins {
     set used 0
     foreach net [list $left $right] {
         if {[dict exists $seen $net] && [llength [dict get $seen $net]] > 1} {set used 1}
     }
     if {$used} {
-        dict set trunk $left [expr {-$edge - $slot * $trunk_pitch}]
-        dict set trunk $right [expr {$edge + $slot * $trunk_pitch}]
-        incr slot
+        set x [expr {max($next, [clearance [list $left $right]])}]
+        dict set trunk $left -$x
+        dict set trunk $right $x
+        set next [expr {$x + $trunk_pitch}]
     }
 }
 dict for {net list} $seen {
     if {[llength $list] > 1 && ![dict exists $trunk $net]} {
-        dict set trunk $net [expr {-$edge - $slot * $trunk_pitch}]
-        incr slot
+        set x [expr {max($next, [clearance [list $net]])}]
+        dict set trunk $net -$x
+        set next [expr {$x + $trunk_pitch}]
     }
 }
 
@@ -351,6 +373,36 @@ proc pack {args} {
             if {[dict exists $trunk $net]} {lappend xs [dict get $trunk $net]}
             if {[dict exists $span $net]} {lappend xs {*}[dict get $span $net]}
             dict set span $net [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
+        }
+
+        # mirror every span: a twin's takes in its twin's mirror image, and a net
+        # without one reaches as far right of the axis as left of it, out to the
+        # twin trunks, so the output tracks of both halves have the same neighbours
+        set own $span
+        set bound 0
+        dict for {net range} $own {
+            if {[dict exists $twin $net] && [dict exists $trunk $net]} {
+                set bound [expr {max($bound, abs([dict get $trunk $net]))}]
+            }
+        }
+        dict for {net range} $own {
+            lassign $range x0 x1
+            if {[dict exists $twin $net]} {
+                set other [dict get $twin $net]
+                if {![dict exists $own $other]} continue
+                lassign [dict get $own $other] y0 y1
+                set x0 [expr {min($x0, -$y1)}]
+                set x1 [expr {max($x1, -$y0)}]
+            } else {
+                set reach 0
+                foreach terminal $terminals {
+                    if {[lindex $terminal 0] eq $net} {set reach [expr {max($reach, abs([lindex $terminal 1]))}]}
+                }
+                set reach [expr {max($reach, min($bound, -$x0))}]
+                set x0 [expr {min($x0, -$reach)}]
+                set x1 [expr {max($x1, $reach)}]
+            }
+            dict set span $net [list $x0 $x1]
         }
         set first [llength $tracks]
         dict for {net range} $span {

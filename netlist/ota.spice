@@ -5,8 +5,8 @@
 * second stage, triode-device nulling resistor, switched-capacitor output CMFB refreshed
 * in both phases, first-stage common mode held by its own loop
 *
-* Every PMOS but the gap switch is low Vt. A regular-Vt 20/0.5 PMOS needs about 1.2 V of
-* Vsg at ss_cold, which leaves no room for the replica stack under a 1.7 V supply.
+* Every PMOS is low Vt. A regular-Vt 20/0.5 PMOS needs about 1.2 V of Vsg at ss_cold,
+* which leaves no room for the replica stack under a 1.7 V supply.
 
 * Bias termination
 * Every current below is mirrored from this gate, so the slow mode scales the whole amplifier.
@@ -71,10 +71,10 @@ xccb zb outn sky130_fd_pr__cap_mim_m3_1 w=14.85 l=14.85
 
 * Gap reset of the first stage
 * Without it the Miller capacitors keep the last residue and drive the output back to it.
-* d1 sits within a Vsg of vdd, where a PMOS alone conducts. It is regular Vt and 0.35 long:
-* the low-Vt gate's off leakage, about 0.5 uS at ff_hot, lay across d1 and cut the first
-* stage's gain in the slow mode.
-xgap d1a d1b pgb vdd sky130_fd_pr__pfet_01v8 w=4 l=0.35 as=1.16 ad=1.16 ps=8.58 pd=8.58
+* d1 sits within a Vsg of vdd, where a low-Vt PMOS alone conducts. L=0.5 keeps its off
+* leakage across d1 from cutting the slow mode's gain at ff_hot, as 0.35 did; a regular-Vt
+* device barely turned on at ss_cold.
+xgap d1a pgb d1b vdd sky130_fd_pr__pfet_01v8_lvt w=5.7 l=0.5 as=1.653 ad=1.653 ps=11.98 pd=11.98
 
 * Output CMFB, sensing capacitors
 * 50 fF each

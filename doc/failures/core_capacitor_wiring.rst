@@ -101,7 +101,95 @@ Loop crossover, ff_hot (MHz)           14.9              14.6
 Core area (um2)                        19325             19705
 =====================================  ================  ==============
 
-The ratio errors must stay within +-0.2 % for both stages. DRC, LVS and
+The loop figures in this table were taken with the amplifier as it was then,
+with 14/0.35 nulling devices and 400 fF Miller capacitors. The ratio errors
+must stay within +-0.2 % for both stages. DRC, LVS and
 extraction pass on the new layout
 (``signoff run signoff/core.toml --only drc,lvs,pex``), and the planted
 fault that crosses stage 2's summing nodes still makes LVS refuse the core.
+
+Unequal wiring on the outputs
+=============================
+
+The schematic plan allows 25 fF of wiring on each amplifier output. The
+drawn core carried far more, and not the same on both sides, because the
+amplifier and reference-selection rows were not mirror images. The table
+below sums every extracted capacitance on a net, the Miller capacitor's
+fringe to ``za`` or ``zb`` included (about 22 fF a side).
+
+Cause
+-----
+
+- Every trunk stood outside the widest row, which was the amplifier's
+  capacitor row, so each output track in the amplifier rows ran out to
+  x = 39 um although its terminals end near 17 um.
+- Nets with no twin (``cmc``, ``ib``, ``x``, ``vcm``) keep their trunks
+  on the left, so their tracks ran beside ``outp`` over the whole left half
+  and beside ``outn`` only near the axis.
+- In the stage-switch bus ``outp`` lay next to ``cfp2`` and ``outn`` next
+  to ``csp1``.
+- Stage 2's reference selection stood right of the axis, so ``csp2``
+  passed over its decode nets and ``csn2`` did not.
+
+Fix
+---
+
+- The packer mirrors every track span. A twin's span takes in the mirror
+  image of its twin's, and a net with no twin reaches as far right of the
+  axis as left of it, out to the outermost twin trunk of that bus.
+- The Miller and sensing capacitors form one row and the two switched CMFB
+  sets a second row below it. Each trunk stands just clear of the rows that
+  it passes, so the output trunks sit at x = 26 um instead of 39 um.
+- In the stage-switch bus each output track has a grounded shield on its
+  outer side and an empty track on its inner side.
+- Stage 2's reference selection stands on the axis, and stage 1's second
+  one is drawn as the mirror image of the first.
+
+Moving the reference-selection row above the capacitor array shortened the
+output trunks by another 34 um and brought both outputs to 108 fF. It was
+not kept, because the ``csp2`` trunk then passed stage 1's top-plate tracks
+and the ratio errors became -0.098 % (stage 1) and +0.181 % (stage 2).
+
+Results
+-------
+
+The capacitances come from the extracted core netlist that ``signoff
+extract signoff/core.toml core`` writes, before and after the fix. The
+ratio errors come from ``signoff sim signoff/teapipe.toml cap_match
+--corner tt --samples 0``, and the loop figures from ``signoff sim
+signoff/core.toml core_loop --corner C`` in the 4 MS/s mode (``slow`` = 0),
+all on the extracted layout.
+
+=====================================  ===============  ===============
+Figure                                 Before           After
+=====================================  ===============  ===============
+Total on ``outp`` / ``outn`` (fF)      124.0 / 111.0    120.5 / 118.7
+``outp``-``cmc`` / ``outn``-``cmc``    9.60 / 3.95      9.55 / 9.56
+``ib``-``outp`` / ``ib``-``outn``      4.26 / 1.10      3.59 / 3.57
+``csp2``-``hib`` / ``csn2``-``hib``    5.34 / 0.00      2.49 / 2.43
+``outp``-``x`` / ``outn``-``x``        3.58 / 0.00      2.77 / 2.59
+Stage 1 ratio error, tt (%)            -0.037           -0.037
+Stage 2 ratio error, tt (%)            +0.039           +0.039
+Phase margin, tt (deg)                 67.1             67.1
+Phase margin, ff_hot (deg)             65.3             65.3
+Loop gain, ff_hot, 0.5 MS/s (dB)       44.8             44.8
+Core area (um2)                        19705            18874
+=====================================  ===============  ===============
+
+The two outputs now differ by 1.5 % and the pairs above match, but the
+total on each output has not come down, so the phase margin is unchanged.
+The ratio errors must stay within +-0.1 %. DRC, LVS and extraction pass
+(``signoff run signoff/core.toml --only drc,lvs,pex``), and the planted
+fault that crosses stage 2's summing nodes still makes LVS refuse the core.
+
+Some pairs still differ, because the amplifier is not drawn as a mirror
+image everywhere:
+
+- ``d1a`` and ``d1b`` differed against ``pgb``, ``p2b``, ``ib`` and
+  ``vdd`` by up to 4 fF. Part of it was the gap switch, whose gate sat on
+  ``d1b``. That was a netlist fault, now mended (see
+  ``ota_gap_switch_terminals.rst``). The rest comes from the input pair's
+  ABBA order, which puts ``d1a`` outside ``d1b``.
+- Stage 1's ``csn1``-``csn2`` coupling is 3.5 fF against 1.1 fF for
+  ``csp1``-``csp2``, and ``vcm``-``vrefn`` is 6.3 fF against 0.6 fF for
+  ``vrefp``.

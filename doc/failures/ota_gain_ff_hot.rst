@@ -19,15 +19,20 @@ Three things pulled the gain down at hot:
   Vsg, which is smallest at fast and hot, so they leave saturation first.
 
 The second stage is now 40/1 with its replica 4.44/1, which keeps the
-current density and doubles the channel length, and the gap reset is one
-regular-Vt PMOS (4/0.35). The first stage sits within a Vsg of vdd, so the
-PMOS alone conducts there. The larger second-stage gate lowered the pole at
-the first-stage output, so the Miller capacitors grew to 400 fF and the
-nulling devices were resized.
+current density and doubles the channel length. The gap reset is one
+low-Vt PMOS, 5.7/0.5. The first stage sits within a Vsg of vdd, so the PMOS
+alone conducts there, and the longer channel leaks less than the 0.35 um
+devices of the gate (a 4/0.35 low-Vt PMOS left 42.9 dB, the 5.7/0.5 device
+44.5 dB, on the extracted core). A regular-Vt PMOS leaked least but barely
+turned on at ss_cold, where the residue bench gave 0.88 to 0.95 LSB. The
+larger second-stage gate lowered the pole at the first-stage output, so
+the Miller capacitors and the nulling devices were resized (see
+``ota_nulling_cold_slow.rst``).
 
 After the fix the probe gave 46.8 dB in the slow mode at ff_hot and 52.5 dB
-at 4 MS/s (schematic). On the extracted core, ``core_loop`` gives 45.0 dB
-in the slow mode at ff_hot (1 kHz). The project row ``core_loop_gain`` in
+at 4 MS/s (schematic). With the nulling devices and the gap switch as they
+are now, ``core_loop`` gives 44.5 dB in the slow mode at ff_hot and 50.6 dB
+at 4 MS/s on the extracted core (1 kHz, 2026-12-22). The project row ``core_loop_gain`` in
 the core's configuration holds at least 42 dB at every corner in both
 modes, which keeps stage 1's gain error under half an LSB at a full-scale
 residue.
