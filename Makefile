@@ -56,7 +56,21 @@ layout:
 	test -s build/layout/core.gds
 
 layout-png: layout
-	$(PYTHON_EXE) scripts/layout_png.py build/layout/core.gds doc/core_layout.png
+	$(PYTHON_EXE) scripts/layout_png.py build/layout/core.gds doc/core_layout.png 800
 
 clean:
 	rm -rf build
+
+# recorded runs outside CI, each writing its section of doc/records.md
+RECORD_JOBS ?= 3
+
+.PHONY: crossings overrange mismatch
+
+crossings: $(COSIM) layout
+	$(PYTHON) scripts/records.py crossings --jobs $(RECORD_JOBS)
+
+overrange: $(COSIM) layout
+	$(PYTHON) scripts/records.py overrange --jobs $(RECORD_JOBS)
+
+mismatch: $(COSIM) layout
+	$(PYTHON) scripts/records.py mismatch --jobs $(RECORD_JOBS)
