@@ -1,6 +1,9 @@
 # teapipe
 
 PYTHON ?= python3
+# each stability run holds about 2.7 GB, so four simulations at a time fit in 16 GB
+JOBS ?= 4
+
 # every configuration in signoff/ but the locked limits, so a new one cannot be skipped
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 COSIM := build/cosim/correct.vvp
@@ -36,7 +39,7 @@ unit:
 signoff: $(COSIM) layout
 	@for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
-	  signoff run $$config || exit 1; \
+	  signoff run $$config -j $(JOBS) || exit 1; \
 	done
 
 test: $(COSIM) unit signoff
