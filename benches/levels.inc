@@ -1,5 +1,5 @@
-* 32-level sweep, written by scripts/levels.py
-* level k is sampled on clk falling edge warm+k+1, on the centre of its code
+* 32-level sweep on the centre of each code, written by scripts/levels.py
+* level k is sampled on clk falling edge warm+k+1
 vlevel level 0 pwl(
 + 0 0
 + {(warm+0)*tclk+20.0n} 0.000000

@@ -44,8 +44,9 @@ results, except where a row names its run.
      - Five whole-converter runs a pass; the model agreement is to be
        printed by the convert bench itself; planted faults aim at short
        benches.
-     - The measured CPU time of one convert run at tt, given in the
-       README's results.
+     - The CPU time (user plus system) of a whole ``.ci/run`` on a clean
+       clone, which must stay under 180 CPU-minutes so that a 2-core
+       machine finishes within 120 minutes: CI_CPU_FIGURE.
    * - R4
      - Minimum-size latch devices in a dual-pair StrongARM give 34 mV of
        offset (3 sigma), above the 30 mV row.
@@ -82,8 +83,14 @@ results, except where a row names its run.
        by about 0.12 V, which carries into the next sample.
      - minor
      - The gap reset of R5.
-     - Not run yet: a recorded convert run with +-0.65 V levels ahead of
-       mid-scale levels, listed as pending.
+     - The recorded over-range run (``make overrange``), which converts
+       +-0.65 V and +-0.7 V levels, each followed by a level near
+       mid-scale, at tt and ss_cold. Every over-range level clipped to 0
+       or 255 at both corners, and the mid-scale follower of R8's case
+       was right within 1 LSB. The followers near a threshold or the far
+       end were off by up to 3 LSB at ss_cold (1 LSB at tt), which stays
+       on the pending list (2026-12-23, extracted core). Its table is in
+       ``doc/records.md``.
 
 A second reading of the plan against the specification found four more
 cases. They were worked through by hand. R9 and R10 are covered by the
@@ -143,3 +150,82 @@ this table and as an item on the pending list.
        count covers settling and latency.
      - Not built yet: the control logic and its bench are on the pending
        list. The README states the rule.
+
+Drawing the core and running the converter at fast and hot corners raised
+six more cases (R13 to R18). R13, R15 and R17 concern the model, the
+control logic and a command-style convert bench, which are not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 30 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R13
+     - The convert benches run 45 clocks with reset released at clock 2,
+       so a valid flag held low for 128 cycles after reset never rises in
+       CI.
+     - serious
+     - The converter benches are to check that valid stays low through
+       their window, the logic bench the whole sequence, and one recorded
+       transistor run valid rising with the right codes.
+     - Not built yet: the control logic is on the pending list.
+   * - R14
+     - The stability bench built amplifier 1's configurations from the
+       stage network and a separate ``ota``, so once the core was drawn,
+       ``pm_stage1`` and ``pm_stage2`` would never see its layout.
+     - serious
+     - The core has a split pair of summing-node ports (stage side
+       ``sump``, ``sumn``; amplifier side ``ampp``, ``ampn``) that the
+       converter joins by net name. The stability bench opens amplifier 1's
+       differential loops there, on the extracted core, at every corner in
+       both modes. Amplifier 1's common-mode loops stay on a schematic copy
+       with the wire loads estimated before the core was drawn, because
+       the drawn core has no port on those loops.
+     - ``pm_stage1`` and ``pm_stage2`` on the extracted core, and the
+       core's own rows ``core_pm_stage1`` and ``core_loop_gain`` in
+       ``signoff/core.toml``: in the clean-clone CI run of 2026-12-23 the worst
+       were 65.8 and 71.6 degrees (ff_hot, 4 MS/s), and the core's own
+       rows 65.6 degrees and 44.5 dB (ff_hot).
+   * - R15
+     - A model-moving fault planted in a drawn block's schematic never
+       reaches the simulation of the extracted core.
+     - serious
+     - The model's fault is to be planted in a block that stays schematic,
+       or in the layout script and the schematic together.
+     - Not built yet: the model fault is on the pending list.
+   * - R16
+     - The Makefile ran only ``signoff/teapipe*.toml``, so the core's own
+       configuration would have been skipped with CI still green.
+     - serious
+     - ``make signoff`` runs every configuration in ``signoff/`` except
+       the limits files.
+     - The core's DRC, LVS and rows appear in CI's output.
+   * - R17
+     - A command-style convert bench that includes the converter again
+       defines ``core`` twice, and ngspice keeps the first definition with
+       only a warning.
+     - serious
+     - A command bench is to include the extracted netlist first and fail
+       on any redefinition of a listed cell.
+     - Not built yet: the convert benches are plain decks, which signoff
+       feeds the extracted core itself.
+   * - R18
+     - At ff, 1.9 V and 125 C the converter gave code errors up to 2 LSB in
+       the 0.5 MS/s mode, and stage 1's residue came out about 1% short.
+       Amplifier 1's loop gain in the slow mode was 31.9 dB there.
+     - serious
+     - A fifth locked corner, ff_hot. The amplifier's second stage is
+       40/1 instead of 20/0.5, and its gap reset is one low-Vt 5.7/0.5
+       PMOS, whose off leakage loads the first stage less than the
+       0.35 um gate did (see ``doc/failures/ota_gain_ff_hot.rst``).
+     - ``code_error`` and ``residue_error`` at ff_hot, the project row
+       ``core_loop_gain`` (at least 42 dB at every corner in both modes,
+       on the extracted core) and the crossing table: in the clean-clone CI run of 2026-12-23 the code
+       error was 1 LSB and the residue error 0.328 LSB at ff_hot, and the
+       loop gain 44.5 dB in the slow mode at ff_hot (31.9 dB before, on the
+       schematic). The crossing at ff, 1.7 V, 125 C is in
+       ``doc/records.md``.

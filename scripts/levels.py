@@ -18,26 +18,31 @@ def level_volts(code):
     return (code + 0.5) * LSB - 0.6
 
 
-def pwl_points():
+def pwl_steps(volts):
+    """PWL points that step to each level in turn, a clock period apart."""
     # times in clock periods after the warm-up, so one file serves both rates
     points = ["0 0"]
-    for k, code in enumerate(level_codes()):
-        start = f"{{(warm+{k})*tclk+{SETTLE_NS}n}}"
-        ramp = f"{{(warm+{k})*tclk+{SETTLE_NS + EDGE_NS}n}}"
-        previous = 0.0 if k == 0 else level_volts(level_codes()[k - 1])
-        points.append(f"{start} {previous:.6f}")
-        points.append(f"{ramp} {level_volts(code):.6f}")
+    previous = 0.0
+    for k, level in enumerate(volts):
+        points.append(f"{{(warm+{k})*tclk+{SETTLE_NS}n}} {previous:.6f}")
+        points.append(f"{{(warm+{k})*tclk+{SETTLE_NS + EDGE_NS}n}} {level:.6f}")
+        previous = level
     return points
+
+
+def write_source(out, title, volts):
+    out.write(f"* {title}\n")
+    out.write("* level k is sampled on clk falling edge warm+k+1\n")
+    out.write("vlevel level 0 pwl(\n")
+    for point in pwl_steps(volts):
+        out.write(f"+ {point}\n")
+    out.write("+ )\n")
 
 
 def main():
     out = sys.stdout if len(sys.argv) < 2 else open(sys.argv[1], "w")
-    out.write("* 32-level sweep, written by scripts/levels.py\n")
-    out.write("* level k is sampled on clk falling edge warm+k+1, on the centre of its code\n")
-    out.write("vlevel level 0 pwl(\n")
-    for point in pwl_points():
-        out.write(f"+ {point}\n")
-    out.write("+ )\n")
+    write_source(out, "32-level sweep on the centre of each code, written by scripts/levels.py",
+                 [level_volts(code) for code in level_codes()])
 
 
 if __name__ == "__main__":

@@ -1,0 +1,70 @@
+Over-range recovery at 4 MS/s
+.param tclk=250n warm=8 slow=0
+
+* supplies ramp in 0.5 us so the bias starts as on a board
+vvdd vdd 0 pwl(0 0 0.5u {vdd})
+vvddclk vddclk 0 pwl(0 0 0.5u {vdd})
+
+* references through 50 ohm
+vvrefp vrefp_src 0 1.2
+vvrefn vrefn_src 0 0.6
+vvcm vcm_src 0 0.9
+rrefp vrefp_src vrefp 50
+rrefn vrefn_src vrefn 50
+rcm vcm_src vcm 50
+
+* over-range levels through 100 ohm a side
+* The rest of the fixture must stay that of converter.inc, which includes the 32-level sweep.
+.include benches/overrange_levels.inc
+bvinp vinp_src 0 v=0.9+v(level)/2
+bvinn vinn_src 0 v=0.9-v(level)/2
+rinp vinp_src vinp 100
+rinn vinn_src vinn 100
+
+* clock through two kit inverters, falling edges sample
+vclk clk_src 0 pulse(0 {vdd} {tclk/2} 1n 1n {tclk/2-1n} {tclk})
+xclk1 clk_src 0 0 vddclk vddclk clk_mid sky130_fd_sc_hd__inv_2
+xclk2 clk_mid 0 0 vddclk vddclk clk sky130_fd_sc_hd__inv_2
+
+* mode pin
+vslow slow 0 {slow*vdd}
+
+* analog top
+.include benches/analog_top.inc
+
+* converter
+xadc vinp vinn vrefp vrefn vcm clk slow b0 b1 b2 b3 b4 b5 b6 b7 b8 b9 b10 b11 b12 b13 b14 vdd 0 pipeline
+
+* correction logic in Icarus, reset released after two clocks
+vrst rst 0 pwl(0 0 {2*tclk} 0 {2*tclk+1n} {vdd})
+abits [rst clk b14 b13 b12 b11 b10 b9 b8 b7 b6 b5 b4 b3 b2 b1 b0]
++ [drst dclk d14 d13 d12 d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0] tobits
+.model tobits adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
+alogic [drst dclk d14 d13 d12 d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0]
++ [q7 q6 q5 q4 q3 q2 q1 q0] correct
+.model correct d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/correct.vvp"] delay=1n
+acode [q7 q6 q5 q4 q3 q2 q1 q0] [c7 c6 c5 c4 c3 c2 c1 c0] tolevel
+.model tolevel dac_bridge out_low=0 out_high=1 t_rise=10p t_fall=10p
+
+* output code as a number
+bcode code 0 v=v(c0)+2*v(c1)+4*v(c2)+8*v(c3)+16*v(c4)+32*v(c5)+64*v(c6)+128*v(c7)
+
+.csparam tclk={tclk}
+.csparam warm={warm}
+.save v(code)
+
+.control
+set num_threads=1
+let tstop = (warm+37)*tclk
+tran 1n $&tstop
+
+* code of each level, read a clock after it is registered
+let k = 0
+while k < 32
+  let at = (warm+k+5)*tclk
+  meas tran code_now find v(code) at=$&at
+  echo "sample $&k code $&code_now"
+  let k = k + 1
+end
+.endc
+.end

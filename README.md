@@ -27,46 +27,70 @@ every bias current is divided by 8.
 
 ## Results
 
-Every figure below comes from the schematic netlists (no layout is drawn yet),
-simulated in ngspice by `signoff sim signoff/teapipe.toml BENCH --corner C`
-on 2026-12-22, one run a bench, corner and mode. The 4 MS/s mode is
-`slow` = 0. The corners are tt (1.8 V, 27 C), ss_hot (1.7 V, 125 C),
-ss_cold (1.7 V, -40 C) and ff_cold (1.9 V, -40 C), with the passives
-moved as the PDK pairs them.
+The figures below come from the clean-clone `.ci/run` of commit CI_COMMIT on
+CI_DATE, which runs `signoff run` on every configuration in `signoff/`. The
+4 MS/s mode is `slow` = 0. The corners are tt (1.8 V, 27 C), ss_hot
+(1.7 V, 125 C), ss_cold (1.7 V, -40 C), ff_cold (1.9 V, -40 C) and ff_hot
+(1.9 V, 125 C), with the passives moved as the PDK pairs them.
 
-| Row | Limit | tt | ss_hot | ss_cold | ff_cold |
-|---|---|---|---|---|---|
-| Code error, 32 levels at 4 MS/s (convert) | ≤ 1 LSB | 0 | 0 | 0 | 0 |
-| Code error, 32 levels at 0.5 MS/s (convert_slow) | ≤ 1 LSB | 0 | | | |
-| Stage 1 residue error, input-referred (residue) | ≤ 0.5 LSB | 0.118 | 0.150 | 0.103 | 0.099 |
-| Worst differential phase margin, 4 MS/s (stability) | ≥ 60° | 67.5 (stage 1) | 65.8 (stage 1) | 91.6 (stage 1) | 73.4 (stage 1) |
-| Worst differential phase margin, 0.5 MS/s (stability) | ≥ 60° | 77.3 (stage 1) | 75.0 (stage 1) | 99.2 (stage 1) | 82.9 (stage 1) |
-| Common-mode phase margin, 4 MS/s (stability) | ≥ 60° | 98.3 | 96.2 | 107.3 | 101.2 |
-| Common-mode phase margin, 0.5 MS/s (stability) | ≥ 60° | 103.2 | 100.0 | 121.2 | 108.6 |
-| Bias settling after the supply ramp, 4 MS/s (startup) | ≤ 20 µs | 0 | 0 | 0.016 | 0 |
-| Bias settling after the supply ramp, 0.5 MS/s (startup) | ≤ 20 µs | 1.07 | 0.98 | 1.87 | 1.03 |
-| Comparator offset, 3σ of 50 mismatch samples (offset) | ≤ 30 mV | 20.8 | | | |
-| Power at 4 MS/s (convert) | ≤ 1500 µW | 383 | 403 | 254 | 393 |
-| Power at 0.5 MS/s (convert_slow) | ≤ 200 µW | 52.0 | | | |
-| Largest switch Ron times 200 fF over 0.5 to 1.3 V (tgate) | ≤ 10 ns | 0.41 | 0.58 | 0.82 | 0.28 |
-| Non-overlap gap, shorter and longer (phases) | 3 to 12 ns | 7.00, 7.01 | 10.52, 10.59 | 10.24, 10.39 | 5.06, 5.10 |
-| Lead of the advanced phases (phases) | 1.5 to 6 ns | 2.69, 2.70 | 3.27, 3.31 | 3.92, 3.98 | 1.84, 1.84 |
-| Gap-reset pulse width (phases) | ≥ 2 ns | 3.46 | 5.29 | 5.07 | 2.61 |
+Amplifier 1 with stages 1 and 2 (the core) is simulated from its drawn
+layout, extracted by Magic with wiring capacitance and no wire resistance.
+Every other block is simulated from its schematic netlist. The Netlist column
+says which figures see the extracted core. The common-mode loops of amplifier
+1 are measured on a schematic copy with the wire loads that were estimated
+before the core was drawn, because the drawn core has no port on those
+loops.
+
+| Row | Limit | Netlist | tt | ss_hot | ss_cold | ff_cold | ff_hot |
+|---|---|---|---|---|---|---|---|
+RESULTS_TABLE
 
 A start-up time of 0 means that the bias was within 2% of its final current
 before the supply ramp ended. The 0.5 MS/s code error, the offset and the
 power at 0.5 MS/s are held at tt alone. The power at 4 MS/s is specified at
 tt, and the other corners are shown for information. The smallest voltage
-across the tail of the amplifier input pair is 280 mV, at ss_cold in the
-4 MS/s mode, where at least 200 mV is needed.
+across the tail of the amplifier input pair is TAIL_FIGURE.
 
-The rows of the real-number model (SNDR, DNL, model agreement), the capacitor
-matching of the drawn core and the logic's bench and flow have no figure yet.
-They are listed in `signoff/pending`.
+The drawn core costs residue accuracy. At tt the residue error is
+0.068 LSB with the core's schematic and 0.342 LSB with its extracted layout
+(residue bench, 2026-12-23), and the error follows the residue's sign and,
+more weakly, the previous sample's. The ratio of stage 1's capacitors is
+within 0.04% on the layout, so the cause lies in other couplings of the
+drawn wiring, which are not traced yet. Both figures are within the
+specification's 0.5 LSB, and the code error is at most 1 LSB at every
+corner.
 
-One convert run at tt takes 12.9 CPU-minutes (user time of the tt convert run in
-the table, schematic, with the correction logic in Icarus), and the tt
-convert_slow run takes 15.0 CPU-minutes.
+The core's own configuration (`signoff/core.toml`) holds its DRC, its LVS
+and two project rows on the extracted core alone:
+
+| Row | Limit | tt | ss_hot | ss_cold | ff_cold | ff_hot |
+|---|---|---|---|---|---|---|
+CORE_TABLE
+
+Capacitor matching of the drawn core, a stretch row: the standard deviation
+of stage 1's Cs/Cf ratio over 30 mismatch samples at tt is CAP_SIGMA (cap_match
+bench, extracted core). On the nominal layout the ratio is off by -0.037% in
+stage 1 and +0.039% in stage 2.
+
+The rows of the real-number model (SNDR, DNL, model agreement) and the
+logic's bench and flow have no figure yet. They are listed in
+`signoff/pending`.
+
+A clean-clone `.ci/run` took CI_CPU CPU-minutes (user plus system time) and
+CI_WALL minutes on 8 cores. The recorded runs outside CI (crossings,
+over-range, whole-converter mismatch) are in `doc/records.md`.
+
+## Layout
+
+![Core layout](doc/core_layout.png)
+
+The core (amplifier 1 with its gap-reset switches and CMFB, and the switches,
+capacitors and reference selection of stages 1 and 2) is drawn by
+`layout/core.tcl` in Magic and covers CORE_AREA um^2. Each stage's Cs and Cf
+units stand in a common-centroid array with a ring of dummies, the input pair
+is interdigitated (ABBA), and the loads, the second stage and every bus are
+mirrored about the differential axis. `make layout` builds
+`build/layout/core.gds`, and `make layout-png` redraws the picture.
 
 ## Circuits
 
@@ -83,7 +107,7 @@ reason for every size beside its device.
 | mdac, mdac_a | 1.5-bit MDAC with bottom-plate sampling, Cs = Cf (100 fF, and 200 fF in stage 1) |
 | dacsel | Reference selection of the MDAC bottom plates from the comparator decisions |
 | ladder | Eight `res_high_po` segments from vrefp to vrefn, taps decoupled with MIM capacitors |
-| core, pair | One shared amplifier with its gap-reset switches and two stages |
+| core, pair | One shared amplifier with its gap-reset switches and two stages; the core's summing nodes leave it on both sides (`sump`, `sumn` and `ampp`, `ampn`) and the converter joins them by name |
 | flash | Three comparators on the stage 6 residue |
 | pipeline | The analog top: bias, phases, ladder, core, two pairs, 12 stage comparators and the flash |
 
@@ -108,15 +132,17 @@ control logic, which is not built yet.
 
 ## Running
 
-You need ngspice 45 with XSPICE, Icarus Verilog 13, Python 3 and the SKY130
-PDK under `$PDK_ROOT`. The project also needs `signoff`, the sign-off command
+You need ngspice 45 with XSPICE, Icarus Verilog 13, Magic, Netgen, KLayout,
+Python 3 and the SKY130 PDK under `$PDK_ROOT`. The project also needs `signoff`, the sign-off command
 installed on the build machine, which runs every bench at the specification's
 corners and holds each figure to its limit.
 
 | Command | What it does |
 |---|---|
 | `make` | converts the 32 DC levels at typical and prints each level, its code and its error |
-| `make test` | builds the logic for the co-simulation, runs the project's own tests, runs `signoff run` on each configuration in `signoff/`, and prints `signoff/pending` |
+| `make test` | builds the logic for the co-simulation and the core's layout, runs the project's own tests, runs `signoff run` on each configuration in `signoff/` (four simulations at a time, `JOBS=N` to change it), and prints `signoff/pending` |
+| `make layout` | builds the core's GDS from its Magic script |
+| `make crossings`, `make overrange`, `make mismatch` | run the recorded benches outside CI and rewrite their tables in `doc/records.md` |
 | `signoff sim signoff/teapipe.toml BENCH --corner tt` | runs one bench at one corner while designing |
 
 Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN`
@@ -125,6 +151,9 @@ means that everything that failed is on the pending list in
 
 ## Documents
 
+- `doc/records.md` holds the recorded runs outside CI: the crossings of the
+  specification's ranges, the over-range recovery and the whole converter
+  with mismatch.
 - `doc/design_review.rst` holds the design review of the plan, with each
   failing case and the check that covers it.
 - `doc/failures/` holds a short note on each design failure met so far, with
