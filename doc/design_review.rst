@@ -46,7 +46,10 @@ results, except where a row names its run.
        benches.
      - The CPU time (user plus system) of a whole ``.ci/run`` on a clean
        clone, which must stay under 180 CPU-minutes so that a 2-core
-       machine finishes within 120 minutes: CI_CPU_FIGURE.
+       machine finishes within 120 minutes. The clean-clone run of commit
+       208768f (five corners, the extracted core and the core's own
+       configuration) took 131.9 CPU-minutes and 33.5 minutes on 8 cores
+       (2026-12-23).
    * - R4
      - Minimum-size latch devices in a dual-pair StrongARM give 34 mV of
        offset (3 sigma), above the 30 mV row.
@@ -187,7 +190,7 @@ control logic and a command-style convert bench, which are not built yet.
        the drawn core has no port on those loops.
      - ``pm_stage1`` and ``pm_stage2`` on the extracted core, and the
        core's own rows ``core_pm_stage1`` and ``core_loop_gain`` in
-       ``signoff/core.toml``: in the clean-clone CI run of 2026-12-23 the worst
+       ``signoff/core.toml``: in the clean-clone CI run of commit 208768f (2026-12-23) the worst
        were 65.8 and 71.6 degrees (ff_hot, 4 MS/s), and the core's own
        rows 65.6 degrees and 44.5 dB (ff_hot).
    * - R15
@@ -224,7 +227,7 @@ control logic and a command-style convert bench, which are not built yet.
        0.35 um gate did (see ``doc/failures/ota_gain_ff_hot.rst``).
      - ``code_error`` and ``residue_error`` at ff_hot, the project row
        ``core_loop_gain`` (at least 42 dB at every corner in both modes,
-       on the extracted core) and the crossing table: in the clean-clone CI run of 2026-12-23 the code
+       on the extracted core) and the crossing table: in the clean-clone CI run of commit 208768f (2026-12-23) the code
        error was 1 LSB and the residue error 0.328 LSB at ff_hot, and the
        loop gain 44.5 dB in the slow mode at ff_hot (31.9 dB before, on the
        schematic). The crossing at ff, 1.7 V, 125 C is in

@@ -27,8 +27,8 @@ every bias current is divided by 8.
 
 ## Results
 
-The figures below come from the clean-clone `.ci/run` of commit CI_COMMIT on
-CI_DATE, which runs `signoff run` on every configuration in `signoff/`. The
+The figures below come from the clean-clone `.ci/run` of commit 208768f on
+2026-12-23, which runs `signoff run` on every configuration in `signoff/`. The
 4 MS/s mode is `slow` = 0. The corners are tt (1.8 V, 27 C), ss_hot
 (1.7 V, 125 C), ss_cold (1.7 V, -40 C), ff_cold (1.9 V, -40 C) and ff_hot
 (1.9 V, 125 C), with the passives moved as the PDK pairs them.
@@ -43,32 +43,55 @@ loops.
 
 | Row | Limit | Netlist | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|---|
-RESULTS_TABLE
+| Code error, 32 levels at 4 MS/s (convert) | ≤ 1 LSB | extracted core | 1 | 1 | 0 | 1 | 1 |
+| Code error, 32 levels at 0.5 MS/s (convert_slow) | ≤ 1 LSB | extracted core | 1 | | | | |
+| Stage 1 residue error, input-referred (residue) | ≤ 0.5 LSB | extracted core | 0.342 | 0.262 | 0.291 | 0.313 | 0.328 |
+| Worst differential phase margin, 4 MS/s (stability) | ≥ 60° | extracted core (stages 1, 2), schematic (3 to 6) | 67.6 (stage 1) | 68.3 (stage 1) | 76.2 (stage 1) | 70.3 (stage 1) | 65.8 (stage 1) |
+| Worst differential phase margin, 0.5 MS/s (stability) | ≥ 60° | extracted core (stages 1, 2), schematic (3 to 6) | 74.4 (stage 1) | 73.9 (stage 1) | 79.6 (stage 1) | 79.2 (stage 1) | 75.8 (stage 1) |
+| Common-mode phase margin, 4 MS/s (stability) | ≥ 60° | schematic, with estimated wire loads | 100.8 | 98.9 | 105.1 | 103.6 | 101.5 |
+| Common-mode phase margin, 0.5 MS/s (stability) | ≥ 60° | schematic, with estimated wire loads | 106.9 | 102.1 | 119.9 | 117.9 | 105.7 |
+| Bias settling after the supply ramp, 4 MS/s (startup) | ≤ 20 µs | schematic | 0 | 0 | 0.0157 | 0 | 0 |
+| Bias settling after the supply ramp, 0.5 MS/s (startup) | ≤ 20 µs | schematic | 1.07 | 0.984 | 1.87 | 1.03 | 0.629 |
+| Comparator offset, 3σ of 50 mismatch samples (offset) | ≤ 30 mV | schematic | 20.8 | | | | |
+| Power at 4 MS/s (convert) | ≤ 1500 µW | extracted core | 392 | 396 | 275 | 417 | 666 |
+| Power at 0.5 MS/s (convert_slow) | ≤ 200 µW | extracted core | 53.4 | | | | |
+| Largest switch Ron times 200 fF over 0.5 to 1.3 V (tgate) | ≤ 10 ns | schematic | 0.41 | 0.58 | 0.82 | 0.28 | 0.33 |
+| Non-overlap gap, shorter and longer (phases) | 3 to 12 ns | schematic | 7.00, 7.01 | 10.52, 10.59 | 10.24, 10.39 | 5.06, 5.10 | 5.49, 5.56 |
+| Lead of the advanced phases (phases) | 1.5 to 6 ns | schematic | 2.69, 2.70 | 3.27, 3.31 | 3.92, 3.98 | 1.84, 1.84 | 2.05, 2.09 |
+| Gap-reset pulse width (phases) | ≥ 2 ns | schematic | 3.46 | 5.29 | 5.07 | 2.61 | 2.66 |
+| Amplifier 2 alone, phase margin, 4 MS/s (pair_loop) | ≥ 60° | schematic | 81.2 | 75.9 | 103.0 | 92.2 | 74.3 |
+| Amplifier 2 alone, phase margin, 0.5 MS/s (pair_loop) | ≥ 60° | schematic | 92.7 | 81.9 | 112.2 | 115.8 | 81.4 |
 
 A start-up time of 0 means that the bias was within 2% of its final current
 before the supply ramp ended. The 0.5 MS/s code error, the offset and the
 power at 0.5 MS/s are held at tt alone. The power at 4 MS/s is specified at
 tt, and the other corners are shown for information. The smallest voltage
-across the tail of the amplifier input pair is TAIL_FIGURE.
+across the tail of the amplifier input pair is 275 mV, at ss_cold in the
+4 MS/s mode, where at least 200 mV is needed.
 
 The drawn core costs residue accuracy. At tt the residue error is
 0.068 LSB with the core's schematic and 0.342 LSB with its extracted layout
 (residue bench, 2026-12-23), and the error follows the residue's sign and,
 more weakly, the previous sample's. The ratio of stage 1's capacitors is
-within 0.04% on the layout, so the cause lies in other couplings of the
-drawn wiring, which are not traced yet. Both figures are within the
-specification's 0.5 LSB, and the code error is at most 1 LSB at every
-corner.
+within 0.04% on the layout. Moving chosen couplings of the extracted core to
+ground shows that couplings among the summing-side nets (the summing nodes
+and both stages' top plates) cause most of the difference, which
+`doc/failures/core_summing_couplings.rst` records. Both figures are within
+the specification's 0.5 LSB, and the code error is at most 1 LSB at every
+corner, but the item stays on the pending list until the layout is mended.
 
 The core's own configuration (`signoff/core.toml`) holds its DRC, its LVS
 and two project rows on the extracted core alone:
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
-CORE_TABLE
+| Amplifier 1 stage 1 phase margin, 4 MS/s (core_loop) | ≥ 60° | 67.3 | 68.1 | 75.9 | 70.0 | 65.6 |
+| Amplifier 1 stage 1 phase margin, 0.5 MS/s (core_loop) | ≥ 60° | 74.2 | 73.7 | 79.4 | 79.0 | 75.6 |
+| Amplifier 1 stage 1 loop gain at 1 kHz, 4 MS/s (core_loop) | ≥ 42 dB | 57.6 | 56.4 | 57.9 | 57.7 | 50.6 |
+| Amplifier 1 stage 1 loop gain at 1 kHz, 0.5 MS/s (core_loop) | ≥ 42 dB | 53.8 | 52.3 | 53.5 | 54.1 | 44.5 |
 
 Capacitor matching of the drawn core, a stretch row: the standard deviation
-of stage 1's Cs/Cf ratio over 30 mismatch samples at tt is CAP_SIGMA (cap_match
+of stage 1's Cs/Cf ratio over 30 mismatch samples at tt is 0.033% (cap_match
 bench, extracted core). On the nominal layout the ratio is off by -0.037% in
 stage 1 and +0.039% in stage 2.
 
@@ -76,8 +99,8 @@ The rows of the real-number model (SNDR, DNL, model agreement) and the
 logic's bench and flow have no figure yet. They are listed in
 `signoff/pending`.
 
-A clean-clone `.ci/run` took CI_CPU CPU-minutes (user plus system time) and
-CI_WALL minutes on 8 cores. The recorded runs outside CI (crossings,
+A clean-clone `.ci/run` took 131.9 CPU-minutes (user plus system time) and
+33.5 minutes on 8 cores. The recorded runs outside CI (crossings,
 over-range, whole-converter mismatch) are in `doc/records.md`.
 
 ## Layout
@@ -86,7 +109,7 @@ over-range, whole-converter mismatch) are in `doc/records.md`.
 
 The core (amplifier 1 with its gap-reset switches and CMFB, and the switches,
 capacitors and reference selection of stages 1 and 2) is drawn by
-`layout/core.tcl` in Magic and covers CORE_AREA um^2. Each stage's Cs and Cf
+`layout/core.tcl` in Magic and covers 18990 um^2. Each stage's Cs and Cf
 units stand in a common-centroid array with a ring of dummies, the input pair
 is interdigitated (ABBA), and the loads, the second stage and every bus are
 mirrored about the differential axis. `make layout` builds
