@@ -41,9 +41,11 @@ results, except where a row names its run.
      - Nine whole-converter transients a pass overrun CI on a 2-core
        machine.
      - serious
-     - Five whole-converter runs a pass; the model agreement is to be
-       printed by the convert bench itself; planted faults aim at short
-       benches.
+     - Eleven whole-converter runs a pass (convert at the five corners,
+       convert_slow at tt, residue at the five corners), held to the
+       budget below; the model agreement is to be printed by the convert
+       bench itself; planted faults aim at short benches (the Miller
+       fault at amplifier 2's own loop bench, the layout fault at LVS).
      - The CPU time (user plus system) of a whole ``.ci/run`` on a clean
        clone, which must stay under 180 CPU-minutes so that a 2-core
        machine finishes within 120 minutes. The clean-clone run of commit
