@@ -77,3 +77,9 @@ overrange: $(COSIM) layout
 
 mismatch: $(COSIM) layout
 	$(PYTHON) scripts/records.py mismatch --jobs $(RECORD_JOBS)
+
+# self-checking testbench of the correction logic, with its reset test
+.PHONY: logic
+
+logic:
+	sh benches/logic/run.sh
