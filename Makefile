@@ -83,3 +83,9 @@ mismatch: $(COSIM) layout
 
 logic:
 	sh benches/logic/run.sh
+
+# logic through the stock OpenROAD flow, into build/flow
+.PHONY: flow
+
+flow:
+	$(PYTHON) flow/run.py
