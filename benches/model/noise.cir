@@ -214,6 +214,13 @@ let pair = sqrt($sampled3^2+amp3^2)
 let ktc1 = sqrt(2*1.380649e-23*$kelvin/400e-15)
 let ktc2 = sqrt(2*1.380649e-23*$kelvin/200e-15)
 
+* A probe on a node name that the netlist lacks reads zero noise, so flag any part far low
+let low = ($sampled1 lt ktc1/4) + ($sampled2 lt ktc2/4) + ($sampled3 lt ktc2/4)
+let low = low + (amp1 lt ktc1/4) + (amp2 lt ktc2/4) + (amp3 lt ktc2/4)
+if low gt 0
+  echo "error: a sampled or amplifier part is under a quarter of kT/C"
+end
+
 * report
 echo "noise_stage1_v = $&stage1"
 echo "noise_stage2_v = $&stage2"
