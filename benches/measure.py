@@ -105,3 +105,74 @@ def residue_error_lsb(record):
 
 def worst_residue_error(records):
     return max(abs(residue_error_lsb(record)) for record in records)
+
+
+# Spectrum and linearity of the model's codes
+
+def spectrum(values):
+    """Power of each DFT bin up to Nyquist, by a radix-2 FFT."""
+    size = len(values)
+    if size < 8 or size & (size - 1):
+        raise MeasureError(f"{size} points is not a power of two of at least 8")
+    data = [complex(value) for value in values]
+    bits = size.bit_length() - 1
+    data = [data[int(format(k, f"0{bits}b")[::-1], 2)] for k in range(size)]
+    span = 2
+    while span <= size:
+        step = complex(math.cos(-2 * math.pi / span), math.sin(-2 * math.pi / span))
+        for start in range(0, size, span):
+            twiddle = 1.0
+            for k in range(span // 2):
+                even, odd = data[start + k], data[start + k + span // 2] * twiddle
+                data[start + k], data[start + k + span // 2] = even + odd, even - odd
+                twiddle *= step
+        span *= 2
+    return [abs(data[k]) ** 2 for k in range(size // 2 + 1)]
+
+
+def sndr_db(codes, tone_bin):
+    """SNDR of a coherently sampled tone: the tone's bin against every other bin but DC."""
+    for code in codes:
+        if not isinstance(code, int) or not 0 <= code <= 255:
+            raise MeasureError(f"{code!r} is not a code")
+    powers = spectrum(codes)
+    if not 0 < tone_bin < len(codes) // 2:
+        raise MeasureError(f"tone bin {tone_bin} outside the spectrum")
+    signal = powers[tone_bin]
+    rest = sum(powers[1:]) - signal
+    if signal <= 0 or rest <= 0:
+        raise MeasureError("no signal or no noise in the spectrum")
+    return 10 * math.log10(signal / rest)
+
+
+def code_density(codes):
+    """DNL and INL of codes 1 to 254 from a slow uniform ramp, in LSB."""
+    counts = [0] * 256
+    for code in codes:
+        if not isinstance(code, int) or not 0 <= code <= 255:
+            raise MeasureError(f"{code!r} is not a code")
+        counts[code] += 1
+    inner = counts[1:255]
+    mean = sum(inner) / len(inner)
+    if mean < 4:
+        raise MeasureError(f"{mean:.1f} samples a code is too few for code density")
+    dnl = [count / mean - 1 for count in inner]
+    inl, total = [], 0.0
+    for value in dnl:
+        total += value
+        inl.append(total - value / 2)
+    return dnl, inl
+
+
+def valid_peak(text):
+    """Highest level of the valid flag in a converter run, from its 'valid peak X' line."""
+    peaks = []
+    for line in text.splitlines():
+        if line.startswith("valid peak"):
+            try:
+                peaks.append(float(line.split()[2]))
+            except (IndexError, ValueError):
+                raise MeasureError(f"unreadable valid line: {line!r}") from None
+    if len(peaks) != 1 or not math.isfinite(peaks[0]):
+        raise MeasureError("valid peak missing or repeated")
+    return peaks[0]

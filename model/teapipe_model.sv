@@ -17,15 +17,16 @@ module teapipe_model (
 
   // parameters
   real vref, clip;
-  real gain[1:STAGES], ratio[1:STAGES], offset[1:STAGES];
+  real gain[1:STAGES], ratio[1:STAGES], reference[1:STAGES], offset[1:STAGES], compression[1:STAGES];
   real thresh_hi[1:STAGES], thresh_lo[1:STAGES], noise[1:STAGES];
-  real flash_low, flash_mid, flash_high;
+  real flash_low, flash_mid, flash_high, memory;
   real delay0, delay1, delay2;
   integer seed;
 
   // state of the pipeline
   real sampled[1:STAGES], residue[1:STAGES];
   integer decision[1:STAGES];
+  logic last_hi[1:STAGES], last_lo[1:STAGES], last_flash[0:2];
 
   // set the ideal pipeline
   task automatic set_ideal();
@@ -34,7 +35,9 @@ module teapipe_model (
     for (int k = 1; k <= STAGES; k++) begin
       gain[k] = 1.0;
       ratio[k] = 1.0;
+      reference[k] = vref;
       offset[k] = 0.0;
+      compression[k] = 0.0;
       thresh_hi[k] = vref / 4;
       thresh_lo[k] = -vref / 4;
       noise[k] = 0.0;
@@ -44,6 +47,12 @@ module teapipe_model (
     flash_low = -vref / 2;
     flash_mid = 0.0;
     flash_high = vref / 2;
+    memory = 0.0;
+    for (int k = 1; k <= STAGES; k++) begin
+      last_hi[k] = 1'b0;
+      last_lo[k] = 1'b0;
+    end
+    for (int k = 0; k < 3; k++) last_flash[k] = 1'b0;
     delay0 = 0.0;
     delay1 = 0.0;
     delay2 = 0.0;
@@ -52,35 +61,27 @@ module teapipe_model (
 
   // store one named parameter; stage parameters end in the stage number
   task automatic set_parameter(input string name, input real value);
-    int k;
-    string base;
-    k = name.len() - 1;
-    if (name[k] >= "1" && name[k] <= "6" && name[k-1] == "_") begin
-      base = name.substr(0, k - 2);
-      k = name[k] - "0";
-      case (base)
-        "gain": gain[k] = value;
-        "ratio": ratio[k] = value;
-        "offset": offset[k] = value;
-        "thresh_hi": thresh_hi[k] = value;
-        "thresh_lo": thresh_lo[k] = value;
-        "noise": noise[k] = value;
-        default: $fatal(1, "teapipe_model: unknown parameter %s", name);
-      endcase
-    end else begin
-      case (name)
-        "vref": vref = value;
-        "clip": clip = value;
-        "flash_low": flash_low = value;
-        "flash_mid": flash_mid = value;
-        "flash_high": flash_high = value;
-        "delay0": delay0 = value;
-        "delay1": delay1 = value;
-        "delay2": delay2 = value;
-        "seed": seed = $rtoi(value);
-        default: $fatal(1, "teapipe_model: unknown parameter %s", name);
-      endcase
+    for (int k = 1; k <= STAGES; k++) begin
+      if (name == $sformatf("gain_%0d", k)) begin gain[k] = value; return; end
+      if (name == $sformatf("ratio_%0d", k)) begin ratio[k] = value; return; end
+      if (name == $sformatf("reference_%0d", k)) begin reference[k] = value; return; end
+      if (name == $sformatf("offset_%0d", k)) begin offset[k] = value; return; end
+      if (name == $sformatf("compression_%0d", k)) begin compression[k] = value; return; end
+      if (name == $sformatf("thresh_hi_%0d", k)) begin thresh_hi[k] = value; return; end
+      if (name == $sformatf("thresh_lo_%0d", k)) begin thresh_lo[k] = value; return; end
+      if (name == $sformatf("noise_%0d", k)) begin noise[k] = value; return; end
     end
+    if (name == "vref") vref = value;
+    else if (name == "clip") clip = value;
+    else if (name == "flash_low") flash_low = value;
+    else if (name == "flash_mid") flash_mid = value;
+    else if (name == "flash_high") flash_high = value;
+    else if (name == "memory") memory = value;
+    else if (name == "delay0") delay0 = value;
+    else if (name == "delay1") delay1 = value;
+    else if (name == "delay2") delay2 = value;
+    else if (name == "seed") seed = $rtoi(value);
+    else $fatal(1, "teapipe_model: unknown parameter %s", name);
   endtask
 
   // read the parameter file
@@ -115,17 +116,29 @@ module teapipe_model (
     return delay0 + delay1 * level + delay2 * level * level;
   endfunction
 
-  // decision of a 1.5-bit stage
-  function automatic integer decide(input integer k, input real level);
-    if (level > thresh_hi[k]) return 1;
-    if (level > thresh_lo[k]) return 0;
-    return -1;
+  // A comparator's trip point moves by its memory, one way after a low decision
+  // and the other way after a high one.
+  function automatic logic compare(input real level, input real threshold, input logic last);
+    return level > threshold + (last ? -memory : memory);
   endfunction
 
-  // residue = g ((1 + Cs/Cf) Vin - (Cs/Cf) D Vref) + offset, held inside the output swing
+  // decision of a 1.5-bit stage
+  function automatic integer decide(input integer k, input real level);
+    logic high, low;
+    high = compare(level, thresh_hi[k], last_hi[k]);
+    low = compare(level, thresh_lo[k], last_lo[k]);
+    last_hi[k] = high;
+    last_lo[k] = low;
+    return high ? 1 : low ? 0 : -1;
+  endfunction
+
+  // residue = g ((1 + Cs/Cf) Vin - (Cs/Cf) D Vref) + offset + compression u^3, held inside the
+  // output swing; g holds finite loop gain and incomplete settling, u is the ideal residue
   function automatic real amplify(input integer k, input real level, input integer d);
-    real value;
-    value = gain[k] * ((1.0 + ratio[k]) * level - ratio[k] * d * vref) + offset[k];
+    real value, ideal;
+    ideal = 2.0 * level - d * vref;
+    value = gain[k] * ((1.0 + ratio[k]) * level - ratio[k] * d * reference[k]) + offset[k]
+          + compression[k] * ideal * ideal * ideal;
     if (value > clip) value = clip;
     if (value < -clip) value = -clip;
     return value;
@@ -140,9 +153,10 @@ module teapipe_model (
 
   // odd stages and the flash sample as clk falls
   always @(negedge clk) begin
-    bits[12] <= #1 residue[6] > flash_low;
-    bits[13] <= #1 residue[6] > flash_mid;
-    bits[14] <= #1 residue[6] > flash_high;
+    last_flash[0] = compare(residue[6], flash_low, last_flash[0]);
+    last_flash[1] = compare(residue[6], flash_mid, last_flash[1]);
+    last_flash[2] = compare(residue[6], flash_high, last_flash[2]);
+    bits[14:12] <= #1 {last_flash[2], last_flash[1], last_flash[0]};
     run_stage(5, residue[4]);
     run_stage(3, residue[2]);
     run_stage(1, vin - tracking_delay(vin) * slope);

@@ -1,0 +1,109 @@
+#!/usr/bin/env python3
+"""Convert bench: the whole converter on 32 DC levels, and the model on the same levels."""
+
+import os
+import re
+import sys
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+sys.path.insert(0, HERE)
+sys.path.insert(0, os.path.join(HERE, "..", "..", "scripts"))
+import characterise as ch  # noqa: E402
+import model_runs  # noqa: E402
+from levels import TAIL_FIT_LEVELS, WARM_FIT_LEVELS  # noqa: E402
+from measure import MeasureError, code_errors, level_codes, parse_codes, valid_peak  # noqa: E402
+from levels import level_volts  # noqa: E402
+
+DECK = "benches/convert.sp"
+FIXTURE = "benches/converter.inc"
+LEVELS = "benches/levels.inc"
+WARM = 8
+CLOCKS = WARM + 40
+
+
+def transistor_deck(corner):
+    """The convert deck with signoff's netlists first and the fixture written out."""
+    ch.check_no_redefinition(corner, [DECK, FIXTURE, LEVELS])
+    with open(os.path.join(ch.ROOT, DECK)) as handle:
+        body = handle.read().split("\n", 1)[1]
+    with open(os.path.join(ch.ROOT, FIXTURE)) as handle:
+        fixture = handle.read()
+    # d_cosim does not expand $ROOT, so the path is written out
+    fixture = fixture.replace("$ROOT", ch.ROOT)
+    fixture = fixture.replace(f".include {LEVELS}", f".include {os.path.join(ch.ROOT, LEVELS)}")
+    if f".include {FIXTURE}" not in body or "$ROOT" in fixture:
+        raise MeasureError(f"{DECK} no longer includes {FIXTURE} as expected")
+    body = body.replace(f".include {FIXTURE}", fixture)
+    if f"warm={WARM}" not in body or f"(warm+{CLOCKS - WARM})*tclk" not in body:
+        raise MeasureError(f"{DECK} changed its warm-up or length")
+    save, control = ch.edge_probes(corner, CLOCKS)
+    body = body.replace(".control", save + ".control", 1)
+    body = re.sub(r"^\.endc", control.replace("\\", "\\\\") + ".endc", body, count=1, flags=re.MULTILINE)
+    head = ch.deck_head(corner, "Whole converter, 32 DC levels at 4 MS/s")
+    return head + ".options klu\n" + body
+
+
+def fit_inputs(edges):
+    """Stage 1's input at each edge, for the levels off the code centres only."""
+    inputs = [None] * len(edges)
+    for j, level in enumerate(WARM_FIT_LEVELS):
+        inputs[WARM - len(WARM_FIT_LEVELS) + j] = level
+    for j, level in enumerate(TAIL_FIT_LEVELS):
+        inputs[WARM + 32 + j] = level
+    return inputs
+
+
+def main():
+    corner = ch.Corner()
+    if corner.slow:
+        raise MeasureError("the convert bench runs at 4 MS/s")
+
+    # transistors
+    output = ch.run_deck(corner, "convert", transistor_deck(corner))
+    codes = parse_codes(output)
+    errors = code_errors(codes)
+    power = ch.figures(output, ["power_uw"])["power_uw"]
+    peak = valid_peak(output)
+    if peak > 0.5:
+        raise MeasureError(f"valid rose within the sweep (peak {peak})")
+    print("valid stays low through the sweep")
+
+    # stage transfers from the levels off the code centres, comparators, capacitors
+    edges = ch.parse_edges(output)
+    points = ch.stage_points(edges, fit_inputs(edges))
+    ratios = ch.core_ratios(corner)
+    for stage in range(3, ch.STAGES + 1):
+        ratios[stage] = ch.pair_ratio(corner)
+    stages = {}
+    for stage in range(1, ch.STAGES + 1):
+        stages[stage] = ch.fit_stage(points[stage], ratios[stage])
+        fitted = stages[stage]
+        print(f"stage {stage}: Cs/Cf {ratios[stage]:.5f}, gain {fitted['gain']:.5f}, "
+              f"reference {fitted['reference']:.5f} V, offset {fitted['offset'] * 1e3:.3f} mV, "
+              f"compression {fitted['compression']:.5f} /V2, {len(points[stage])} points")
+    comparator = ch.comparator_offset(corner)
+    print("comparator offset {:.2f} mV, memory {:+.2f} mV, threshold {:.2f} mV".format(
+        *(value * 1e3 for value in comparator)))
+
+    # model on the same 32 levels, noiseless
+    params = os.path.join(corner.folder, "model.params")
+    model_runs.write_parameters(params, model_runs.parameters(corner.vdd, ratios, stages, comparator))
+    levels = [(level_volts(code), 0.0) for code in level_codes()]
+    model = model_runs.run_model(corner.folder, "levels", params, levels)
+
+    worst = 0
+    for index, (want, code, error, predicted) in enumerate(zip(level_codes(), codes, errors, model)):
+        worst = max(worst, abs(predicted - code))
+        print(f"level {index:2d}  ideal {want:3d}  code {code:3d}  error {error:+d}  model {predicted:3d}")
+    print(f"power_uw = {power:.4g}")
+    print(f"code_error_lsb = {max(abs(error) for error in errors)}")
+    print(f"model_diff_lsb = {worst}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except MeasureError as problem:
+        print(f"convert bench: {problem}", file=sys.stderr)
+        sys.exit(1)
