@@ -7,8 +7,7 @@ JOBS ?= 4
 # every configuration in signoff/ but the locked limits, so a new one cannot be skipped
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 COSIM := build/cosim/correct.vvp
-RTL := rtl/teapipe_correct.sv
-SIM_DIR := build/signoff/teapipe.sim
+RTL := rtl/teapipe_logic.sv rtl/teapipe_correct.sv
 
 .PHONY: all convert cosim levels ota-probe unit test signoff clean
 
@@ -17,7 +16,6 @@ all: convert
 # main job: the 32-level conversion at typical
 convert: $(COSIM) layout
 	signoff sim signoff/teapipe.toml convert --corner tt
-	$(PYTHON) benches/convert_post.py $(SIM_DIR).convert/spec/convert/tt/run.log
 
 cosim: $(COSIM)
 
@@ -89,3 +87,25 @@ logic:
 
 flow:
 	$(PYTHON) flow/run.py
+
+# model bench at typical: block characterisation, then SNDR and DNL of the model
+.PHONY: model
+
+model: layout
+	signoff sim signoff/teapipe.toml model --corner tt
+
+# long transistor run at typical in which valid rises, with the codes after it
+.PHONY: valid-record
+
+valid-record: $(COSIM) layout
+	signoff sim records/valid.toml valid_rise --corner tt --out build/records/valid
+
+# datasheet plots, with their own Python packages in build/plots-venv; CI does not run this
+PLOTS_VENV := build/plots-venv
+
+.PHONY: plots
+
+plots:
+	python3 -m venv $(PLOTS_VENV)
+	$(PLOTS_VENV)/bin/pip install --quiet matplotlib
+	$(PLOTS_VENV)/bin/python scripts/plots.py

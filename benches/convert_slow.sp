@@ -1,10 +1,11 @@
 Whole converter, 32 DC levels at 0.5 MS/s
 .param tclk=2u warm=6 slow=1
+.include benches/analog_top.inc
 .include benches/converter.inc
 .csparam tclk={tclk}
 .csparam warm={warm}
 .csparam vddv={vdd}
-.save v(code) i(vvdd) i(vvrefp) i(vvrefn) i(vvcm)
+.save v(code) v(valid) i(vvdd) i(vvrefp) i(vvrefn) i(vvcm)
 
 .control
 set num_threads=1
@@ -18,6 +19,10 @@ let to = (warm+32)*tclk
 meas tran power_avg avg supplies from=$&from to=$&to
 let power_uw = power_avg*1e6
 echo "power_uw = $&power_uw"
+
+* valid must stay low, because the sweep ends long before 128 clocks
+meas tran valid_peak max v(valid)
+echo "valid peak $&valid_peak"
 
 * code of each level, read a clock after it is registered
 let k = 0

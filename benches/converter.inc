@@ -27,21 +27,18 @@ xclk2 clk_mid 0 0 vddclk vddclk clk sky130_fd_sc_hd__inv_2
 * mode pin
 vslow slow 0 {slow*vdd}
 
-* analog top
-.include benches/analog_top.inc
-
 * converter
 xadc vinp vinn vrefp vrefn vcm clk slow b0 b1 b2 b3 b4 b5 b6 b7 b8 b9 b10 b11 b12 b13 b14 vdd 0 pipeline
 
 * correction logic in Icarus, reset released after two clocks
 vrst rst 0 pwl(0 0 {2*tclk} 0 {2*tclk+1n} {vdd})
-abits [rst clk b14 b13 b12 b11 b10 b9 b8 b7 b6 b5 b4 b3 b2 b1 b0]
-+ [drst dclk d14 d13 d12 d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0] tobits
+abits [rst slow clk b14 b13 b12 b11 b10 b9 b8 b7 b6 b5 b4 b3 b2 b1 b0]
++ [drst dslow dclk d14 d13 d12 d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0] tobits
 .model tobits adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
-alogic [drst dclk d14 d13 d12 d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0]
-+ [q7 q6 q5 q4 q3 q2 q1 q0] correct
+alogic [drst dslow dclk d14 d13 d12 d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0]
++ [qvalid q7 q6 q5 q4 q3 q2 q1 q0] correct
 .model correct d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/correct.vvp"] delay=1n
-acode [q7 q6 q5 q4 q3 q2 q1 q0] [c7 c6 c5 c4 c3 c2 c1 c0] tolevel
+acode [qvalid q7 q6 q5 q4 q3 q2 q1 q0] [valid c7 c6 c5 c4 c3 c2 c1 c0] tolevel
 .model tolevel dac_bridge out_low=0 out_high=1 t_rise=10p t_fall=10p
 
 * output code as a number

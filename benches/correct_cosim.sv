@@ -1,18 +1,20 @@
-// Correction logic in d_cosim
+// Logic in d_cosim
 `timescale 1ns / 1ps
 
 // Keep one input and one output vector, because the co-simulation
 // bridge maps vectors most significant bit first.
 module correct_cosim (
-    input  logic [16:0] pins,
-    output logic [7:0]  code
+    input  logic [17:0] pins,
+    output logic [8:0]  outs
 );
 
-  teapipe_correct logic_core (
+  teapipe_logic logic_top (
       .clk  (pins[15]),
-      .rst_n(pins[16]),
+      .slow (pins[16]),
+      .rst_n(pins[17]),
       .bits (pins[14:0]),
-      .code (code)
+      .d    (outs[7:0]),
+      .valid(outs[8])
   );
 
 endmodule

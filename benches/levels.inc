@@ -2,7 +2,17 @@
 * level k is sampled on clk falling edge warm+k+1
 vlevel level 0 pwl(
 + 0 0
-+ {(warm+0)*tclk+20.0n} 0.000000
++ {(warm-5)*tclk+20.0n} 0.000000
++ {(warm-5)*tclk+21.0n} -0.550000
++ {(warm-4)*tclk+20.0n} -0.550000
++ {(warm-4)*tclk+21.0n} 0.470000
++ {(warm-3)*tclk+20.0n} 0.470000
++ {(warm-3)*tclk+21.0n} -0.310000
++ {(warm-2)*tclk+20.0n} -0.310000
++ {(warm-2)*tclk+21.0n} 0.220000
++ {(warm-1)*tclk+20.0n} 0.220000
++ {(warm-1)*tclk+21.0n} -0.080000
++ {(warm+0)*tclk+20.0n} -0.080000
 + {(warm+0)*tclk+21.0n} -0.597656
 + {(warm+1)*tclk+20.0n} -0.597656
 + {(warm+1)*tclk+21.0n} -0.560156
@@ -66,4 +76,12 @@ vlevel level 0 pwl(
 + {(warm+30)*tclk+21.0n} 0.560156
 + {(warm+31)*tclk+20.0n} 0.560156
 + {(warm+31)*tclk+21.0n} 0.597656
++ {(warm+32)*tclk+20.0n} 0.597656
++ {(warm+32)*tclk+21.0n} 0.530000
++ {(warm+33)*tclk+20.0n} 0.530000
++ {(warm+33)*tclk+21.0n} -0.420000
++ {(warm+34)*tclk+20.0n} -0.420000
++ {(warm+34)*tclk+21.0n} 0.330000
++ {(warm+35)*tclk+20.0n} 0.330000
++ {(warm+35)*tclk+21.0n} -0.190000
 + )

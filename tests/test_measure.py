@@ -72,10 +72,17 @@ class CodeErrorTest(unittest.TestCase):
             codes = list(measure.level_codes())
             codes[0] += 1
             with open(log, "w") as handle:
-                handle.write(code_log(codes))
+                handle.write(code_log(codes) + "valid peak 0\n")
             result = subprocess.run([sys.executable, script, log], capture_output=True, text=True)
             self.assertEqual(result.returncode, 0)
             self.assertIn("code_error_lsb = 1", result.stdout)
+            # valid high within the sweep, or no valid line, fails
+            for tail in ("valid peak 1\n", ""):
+                with open(log, "w") as handle:
+                    handle.write(code_log(codes) + tail)
+                result = subprocess.run([sys.executable, script, log], capture_output=True, text=True)
+                self.assertNotEqual(result.returncode, 0)
+                self.assertNotIn("code_error_lsb", result.stdout)
             open(log, "w").close()
             result = subprocess.run([sys.executable, script, log], capture_output=True, text=True)
             self.assertNotEqual(result.returncode, 0)
@@ -147,3 +154,36 @@ class ResidueErrorTest(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main(verbosity=2)
+
+
+class ValidRiseTest(unittest.TestCase):
+    script = os.path.join(HERE, "..", "benches", "valid_post.py")
+
+    def run_post(self, text):
+        with tempfile.TemporaryDirectory() as folder:
+            log = os.path.join(folder, "run.log")
+            with open(log, "w") as handle:
+                handle.write(text)
+            return subprocess.run([sys.executable, self.script, log], capture_output=True, text=True)
+
+    def log(self, rise, codes=None, valid=1.0):
+        codes = codes or measure.level_codes()[:8]
+        lines = [f"valid rises at clock {rise}"]
+        lines += [f"sample {k} code {c} valid {valid}" for k, c in enumerate(codes)]
+        return "\n".join(lines) + "\n"
+
+    def test_rise_on_its_clock(self):
+        result = self.run_post(self.log(129.5))
+        self.assertIn("valid_errors = 0", result.stdout)
+        self.assertIn("code_error_lsb = 0", result.stdout)
+
+    def test_rise_a_clock_late_or_early(self):
+        for rise in (130.5, 128.5):
+            self.assertIn("valid_errors = 1", self.run_post(self.log(rise)).stdout)
+
+    def test_valid_low_on_a_level(self):
+        self.assertIn("valid_errors = 8", self.run_post(self.log(129.5, valid=0.0)).stdout)
+
+    def test_missing_or_garbled_fails(self):
+        self.assertNotEqual(self.run_post("").returncode, 0)
+        self.assertNotEqual(self.run_post(self.log(129.5).replace("code 8", "code x")).returncode, 0)
