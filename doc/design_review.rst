@@ -34,9 +34,14 @@ results, except where a row names its run.
        of the input network, because the only transistor comparison is a DC
        sweep.
      - serious
-     - The model bench is to track the stage 1 input network on a moving
-       tone and fit the tracking term.
-     - Not built yet: the model and its bench are on the pending list.
+     - The model bench runs the whole pipeline on a full-scale tone and fits
+       stage 1's sampled value as the input less a delay, which is a
+       quadratic in the input level, times the input's slope. The model
+       samples each input the same way.
+     - The project row ``tracking_match`` (model bench, every corner):
+       the model's stage 1 residues against the transistors' over the
+       sixteen tracked samples, at most 0.5 LSB input-referred. The SNDR
+       row runs the model with the fitted delay.
    * - R3
      - Nine whole-converter transients a pass overrun CI on a 2-core
        machine.
@@ -79,10 +84,12 @@ results, except where a row names its run.
      - The valid flag rose while the bias was still settling, and a change
        of ``slow`` left samples in flight marked valid.
      - minor
-     - Valid is to be cleared by reset and by each edge of the synchronised
-       ``slow`` and held low for 128 clock cycles.
-     - Not built yet: the control logic and its bench are on the pending
-       list.
+     - Valid is cleared by reset and by each edge of the synchronised
+       ``slow`` and held low for 128 clock cycles (``rtl/teapipe_logic.sv``).
+     - The logic bench (``logic_failures``, ``logic_unknown``) checks the
+       valid sequence after reset and after each change of ``slow`` made
+       under reset, in both modes. The converter benches check that valid
+       stays low through their window.
    * - R8
      - An over-range sample leaves the shared amplifier's summing node off
        by about 0.12 V, which carries into the next sample.
@@ -99,9 +106,8 @@ results, except where a row names its run.
 
 A second reading of the plan against the specification found four more
 cases. They were worked through by hand. R9 and R10 are covered by the
-residue bench on the whole converter. R11 and R12 concern the model and
-the control logic, which are not built yet, so each stands as a rule in
-this table and as an item on the pending list.
+residue bench on the whole converter, R11 by the model bench and R12 by the
+logic bench.
 
 .. list-table::
    :header-rows: 1
@@ -140,10 +146,10 @@ this table and as an item on the pending list.
        from two opposite phases, so a tracking delay that changes with
        signal level is never seen by the fit or by its check.
      - serious
-     - The model bench is to take its sixteen tracking samples from a
+     - The model bench takes its sixteen tracking samples from a
        full-scale tone at 7/16 of fs, which visits sixteen evenly spaced
-       phases, and keep 511/1024 for the SNDR run.
-     - Not built yet: the model and its bench are on the pending list.
+       phases, and keeps 511/1024 for the SNDR run.
+     - ``tracking_match`` and ``sndr`` (model bench).
    * - R12
      - The clock rate may change while valid is low. A user who changes it
        late in the 128-cycle count gets about three valid codes that were
@@ -153,12 +159,12 @@ this table and as an item on the pending list.
      - ``slow`` and the clock rate may change only while ``rst_n`` is low,
        and ``rst_n`` is released once both are stable, so the 128-cycle
        count covers settling and latency.
-     - Not built yet: the control logic and its bench are on the pending
-       list. The README states the rule.
+     - The logic bench changes ``slow`` and the clock period only under
+       reset and checks the valid sequence that follows. The datasheet
+       states the rule.
 
 Drawing the core and running the converter at fast and hot corners raised
-six more cases (R13 to R18). R13, R15 and R17 concern the model, the
-control logic and a command-style convert bench, which are not built yet.
+six more cases (R13 to R18).
 
 .. list-table::
    :header-rows: 1
@@ -174,10 +180,13 @@ control logic and a command-style convert bench, which are not built yet.
        so a valid flag held low for 128 cycles after reset never rises in
        CI.
      - serious
-     - The converter benches are to check that valid stays low through
-       their window, the logic bench the whole sequence, and one recorded
-       transistor run valid rising with the right codes.
-     - Not built yet: the control logic is on the pending list.
+     - The converter benches check that valid stays low through their
+       window, the logic bench checks the whole sequence, and a recorded
+       transistor run (``make valid-record``) lets valid rise.
+     - The convert and convert_slow benches fail if valid rises within
+       their 48 and 43 clocks. The logic bench checks the rise on the
+       128th rising edge after reset in the 4 MS/s mode and the 131st in
+       the 0.5 MS/s mode. The recorded run is in ``doc/records.md``.
    * - R14
      - The stability bench built amplifier 1's configurations from the
        stage network and a separate ``ota``, so once the core was drawn,
@@ -199,9 +208,13 @@ control logic and a command-style convert bench, which are not built yet.
      - A model-moving fault planted in a drawn block's schematic never
        reaches the simulation of the extracted core.
      - serious
-     - The model's fault is to be planted in a block that stays schematic,
-       or in the layout script and the schematic together.
-     - Not built yet: the model fault is on the pending list.
+     - The model's fault is planted in the bias block, which stays a
+       schematic in every bench. A first attempt in the DAC selection
+       failed because that block is also part of the drawn core, whose LVS
+       then no longer matched.
+     - The fault ``bias_short_enables_swapped`` (the fast-mode short's
+       enables swapped), caught by ``sndr``: 17.9 dB at tt with the patch
+       (model bench, 2026-12-23).
    * - R16
      - The Makefile ran only ``signoff/teapipe*.toml``, so the core's own
        configuration would have been skipped with CI still green.
@@ -214,10 +227,14 @@ control logic and a command-style convert bench, which are not built yet.
        defines ``core`` twice, and ngspice keeps the first definition with
        only a warning.
      - serious
-     - A command bench is to include the extracted netlist first and fail
-       on any redefinition of a listed cell.
-     - Not built yet: the convert benches are plain decks, which signoff
-       feeds the extracted core itself.
+     - The command benches include signoff's netlist first, then the
+       levels above the listed cells, and fail if any file that they
+       include after it defines a listed cell again. The co-simulation
+       path is written out.
+     - ``benches/model/characterise.py`` checks every include before a
+       run. The convert log at tt holds no redefinition of a listed cell;
+       its only redefinition warnings are of ``tgate`` inside signoff's
+       own netlist, which defines it once for each cell that uses it.
    * - R18
      - At ff, 1.9 V and 125 C the converter gave code errors up to 2 LSB in
        the 0.5 MS/s mode, and stage 1's residue came out about 1% short.

@@ -380,8 +380,8 @@ def pair_ratio(corner):
 
 # Comparator offset
 
-OFFSET_SPAN = 0.04
-OFFSET_STROBES = 160
+OFFSET_SPAN = 0.03
+OFFSET_STROBES = 60
 # strobes at a level well clear of the threshold, which set the decision before the ramp
 PRESET_STROBES = 2
 
@@ -397,7 +397,9 @@ def comparator_deck(corner, rising):
     begin = PRESET_STROBES * tclk
     stop = begin + (OFFSET_STROBES + 1) * tclk
     end_level = start + rate * (stop - begin)
-    preset = start - sign * 0.1
+    # The trip point follows the size of the last decision's overdrive, so the
+    # preset sits just beyond the ramp, as a slow input would leave it.
+    preset = start - sign * 0.01
     return deck_head(corner, "Comparator threshold by a slow ramp", upper=False) + f"""
 vvdd vdd 0 {{vdd}}
 vvrefp vrefp_src 0 1.2
@@ -406,7 +408,7 @@ rrefp vrefp_src vrefp 50
 rrefn vrefn_src vrefn 50
 xladder vrefp vrefn t2 t3 t4 t5 t6 0 ladder
 
-* preset level, then the ramp at 0.5 mV a strobe
+* preset level, then the ramp at 1 mV a strobe
 vlevel level 0 pwl(0 {preset} {begin - 1e-9} {preset} {begin} {start} {stop} {end_level})
 bvinp vinp 0 v=0.9+v(level)/2
 bvinn vinn 0 v=0.9-v(level)/2
@@ -416,6 +418,9 @@ vclk clk 0 pulse(0 {{vdd}} {tclk / 2} 1n 1n {tclk / 2 - 1e-9} {tclk})
 xcomp vinp vinn t5 t3 clk hi lo bit vdd 0 comparator
 .ic v(bit)={0 if rising else corner.vdd}
 
+* At the default reltol the time step error of the regeneration moved the trip
+* point by more than the input difference, as in the offset bench.
+.options reltol=1e-5
 .save v(bit) v(t5) v(t3)
 .control
 set num_threads=1

@@ -13,24 +13,26 @@ What was seen
 -------------
 
 - On the waveform the comparator of the +Vref/4 threshold first cleared its
-  bit (``lo`` fell first, as it should), and about 1 ns later ``hi`` rose
-  too and set the bit again, so both regeneration nodes fell.
-- At the strobe the ladder taps t5 and t3, which every odd-stage comparator
-  and the flash share, fell by about 100 mV together and their difference
-  fell from 150 mV to 113 to 125 mV. The comparator's own note gives 40 mV of
-  trip-point shift for 50 mV of common-mode difference between its pairs.
-- The same comparator alone, with its taps from an unloaded ladder and the
-  input stepped the same way (0.25 V, then -0.035 V), decides correctly.
-- With slow ramps the comparator's trip point moves by 13 mV against its
-  previous decision (-18 mV after a low decision and +8 mV after a high one,
-  at a -5 mV centre). The model takes this as its comparators' memory.
+  bit, and about 1 ns later ``hi`` rose too and set the bit again, so both
+  regeneration nodes fell.
+- At the strobe the ladder taps t5 and t3 fell by about 100 mV together and
+  their difference fell from 150 mV to 113 to 125 mV.
+- The comparator alone, on a slow ramp at ss_cold with its taps held by
+  ideal sources, decided wrongly at inputs 25 to 77 mV above its threshold
+  at ngspice's default ``reltol``, and cleanly at ``reltol=1e-5``, where it
+  trips within 2 mV of the threshold. This is the time-step effect of
+  ``comparator_time_step.rst``.
+- With the ladder's taps and ``reltol=1e-5`` the trip point sits 15 to 24 mV
+  below the threshold at the five corners, with under 1 mV of memory of the
+  previous decision. The kick of the reference pair on the taps is the
+  likely cause of that offset, which redundancy absorbs.
 
 Cause and fix
 -------------
 
-The common-mode step that the shared taps take at each strobe is the likely
-cause, but it was not traced further. Candidate fixes are larger tap
-decoupling, a tap buffer, or separate taps for stage 1. None was made, so
-the item stays on the pending list as ``comparator_tone_decisions``, and the
-model, which takes the comparators' offsets and memory but not the taps'
-kickback, does not show this loss in its SNDR.
+The whole-pipeline decks run at the default ``reltol``, where a comparator's
+decision is set by the time step, so the wrong decisions of the tracking run
+are most likely numerical. The model bench's comparator ramps now run at
+``reltol=1e-5``. A tracking run of the whole pipeline at ``reltol=1e-5`` was
+started at tt to confirm it; until its result is recorded, the item stays on
+the pending list as ``comparator_tone_decisions``.
