@@ -55,6 +55,15 @@ class FitTest(unittest.TestCase):
         # the fit takes the compression term at the unshifted level, so a few percent remain
         self.assertAlmostEqual(fitted["delay2"] * 1e9, -0.2, delta=0.02)
 
+    def test_without_compression(self):
+        points = [(v, decide(v), residue(v, decide(v), compression=0.0), k) for k, v in enumerate(self.levels)]
+        fitted = ch.fit_stage(points, 1.0, compression=False)
+        self.assertAlmostEqual(fitted["gain"], 0.99, places=6)
+        self.assertAlmostEqual(fitted["reference"], 0.59, places=6)
+        self.assertEqual(fitted["compression"], 0.0)
+        with self.assertRaises(MeasureError):
+            ch.fit_stage(points[:2], 1.0, compression=False)
+
     def test_clipped_points_are_left_out(self):
         points = [(v, decide(v), residue(v, decide(v)), k) for k, v in enumerate(self.levels)]
         points.append((0.9, 1, 1.7, 99))

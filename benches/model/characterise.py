@@ -277,24 +277,27 @@ def solve(rows, values):
     return [vector[i] / matrix[i][i] for i in range(size)]
 
 
-def fit_stage(points, ratio, slopes=None):
+def fit_stage(points, ratio, slopes=None, compression=True):
     """Gain, reference, offset and compression of a stage, and the tracking delay of stage 1.
 
     residue = g ((1 + r) v - r D Vref) + c + compression u^3, v = input - delay(input) slope,
-    u the ideal residue; the delay terms enter as products with (1 + r) g."""
+    u the ideal residue; the delay terms enter as products with (1 + r) g. Without
+    compression the cubic term is held at zero."""
     rows, values = [], []
     for index, (level, d, residue, _) in enumerate(points):
         # residues near the rails belong to clipping, which the model holds apart
         if abs(residue) > LINEAR_SWING:
             continue
         ideal = 2 * level - d * VREF
-        row = [level, -d, 1.0, ideal ** 3]
+        row = [level, -d, 1.0] + ([ideal ** 3] if compression else [])
         if slopes is not None:
             slope = slopes[index]
             row += [-slope, -level * slope, -level * level * slope]
         rows.append(row)
         values.append(residue)
     coefficients = solve(rows, values)
+    if not compression:
+        coefficients.insert(3, 0.0)
     scale = coefficients[0]
     gain = scale / (1 + ratio)
     fitted = {"gain": gain, "reference": coefficients[1] / (gain * ratio),

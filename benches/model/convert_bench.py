@@ -76,7 +76,8 @@ def main():
         ratios[stage] = ch.pair_ratio(corner)
     stages = {}
     for stage in range(1, ch.STAGES + 1):
-        stages[stage] = ch.fit_stage(points[stage], ratios[stage])
+        # nine levels hold three terms; a cubic fitted to them misplaced the end codes
+        stages[stage] = ch.fit_stage(points[stage], ratios[stage], compression=False)
         fitted = stages[stage]
         print(f"stage {stage}: Cs/Cf {ratios[stage]:.5f}, gain {fitted['gain']:.5f}, "
               f"reference {fitted['reference']:.5f} V, offset {fitted['offset'] * 1e3:.3f} mV, "

@@ -31,8 +31,11 @@ Cause and fix
 -------------
 
 The whole-pipeline decks run at the default ``reltol``, where a comparator's
-decision is set by the time step, so the wrong decisions of the tracking run
-are most likely numerical. The model bench's comparator ramps now run at
-``reltol=1e-5``. A tracking run of the whole pipeline at ``reltol=1e-5`` was
-started at tt to confirm it; until its result is recorded, the item stays on
-the pending list as ``comparator_tone_decisions``.
+decision is set by the time step. The same tracking deck at tt run again with
+``reltol=1e-4`` gave no decision beyond the redundancy in its 16 samples,
+against 2 at the default, so the wrong decisions were numerical and the
+circuit is not at fault. The model bench's comparator ramps now run at
+``reltol=1e-5``. Its tracking run stays at the default, because at
+``reltol=1e-4`` it took about four times as long (and at ``reltol=1e-5`` its
+operating point failed). That run pairs each residue with the decision that
+the DAC used, so its fits do not depend on which decision was taken.
