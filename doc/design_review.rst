@@ -48,15 +48,22 @@ results, except where a row names its run.
      - serious
      - Eleven whole-converter runs a pass (convert at the five corners,
        convert_slow at tt, residue at the five corners), held to the
-       budget below; the model agreement is to be printed by the convert
-       bench itself; planted faults aim at short benches (the Miller
+       budget below; the model agreement is printed by the convert bench
+       from its own run; planted faults aim at short benches (the Miller
        fault at amplifier 2's own loop bench, the layout fault at LVS).
+       The model bench adds a 21-clock whole-pipeline run at each corner,
+       which its planted fault repeats.
      - The CPU time (user plus system) of a whole ``.ci/run`` on a clean
        clone, which must stay under 180 CPU-minutes so that a 2-core
        machine finishes within 120 minutes. The clean-clone run of commit
        208768f (five corners, the extracted core and the core's own
        configuration) took 131.9 CPU-minutes and 33.5 minutes on 8 cores
-       (2026-12-23).
+       (2026-12-23). With the model, the logic bench and the flow, the run
+       of commit 54317b6 took 198.1 CPU-minutes and 73 minutes while other
+       simulations shared the machine, over the budget. The model bench
+       took about 30 minutes at its five corners and its planted fault
+       another 27, the convert bench 80 and convert_slow 19. The overrun
+       stays on the pending list as ``ci_budget``.
    * - R4
      - Minimum-size latch devices in a dual-pair StrongARM give 34 mV of
        offset (3 sigma), above the 30 mV row.

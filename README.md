@@ -20,88 +20,29 @@ every bias current is divided by 8.
                  \_________\______________\_________\_____________\_________\________/
                                           15 decision bits
                                                  |
-                              correction logic (rtl/teapipe_correct.sv)
+             rst_n, slow --> correction and control logic (rtl/)
                                                  |
-                                              d[7:0]
+                                           d[7:0], valid
 ```
 
 ## Results
 
-The figures below come from the clean-clone `.ci/run` of commit 208768f on
-2026-12-23, which runs `signoff run` on every configuration in `signoff/`. The
-4 MS/s mode is `slow` = 0. The corners are tt (1.8 V, 27 C), ss_hot
-(1.7 V, 125 C), ss_cold (1.7 V, -40 C), ff_cold (1.9 V, -40 C) and ff_hot
-(1.9 V, 125 C), with the passives moved as the PDK pairs them.
+The datasheet (`doc/datasheet.md`) gives every row of the specification at
+every corner, with the run that made each figure and whether it comes from
+the schematic, the extracted core or the model. It also covers the ports,
+timing, latency and the recorded runs outside CI.
 
-Amplifier 1 with stages 1 and 2 (the core) is simulated from its drawn
-layout, extracted by Magic with wiring capacitance and no wire resistance.
-Every other block is simulated from its schematic netlist. The Netlist column
-says which figures see the extracted core. The common-mode loops of amplifier
-1 are measured on a schematic copy with the wire loads that were estimated
-before the core was drawn, because the drawn core has no port on those
-loops.
-
-| Row | Limit | Netlist | tt | ss_hot | ss_cold | ff_cold | ff_hot |
-|---|---|---|---|---|---|---|---|
-| Code error, 32 levels at 4 MS/s (convert) | ≤ 1 LSB | extracted core | 1 | 1 | 0 | 1 | 1 |
-| Code error, 32 levels at 0.5 MS/s (convert_slow) | ≤ 1 LSB | extracted core | 1 | | | | |
-| Stage 1 residue error, input-referred (residue) | ≤ 0.5 LSB | extracted core | 0.342 | 0.262 | 0.291 | 0.313 | 0.328 |
-| Worst differential phase margin, 4 MS/s (stability) | ≥ 60° | extracted core (stages 1, 2), schematic (3 to 6) | 67.6 (stage 1) | 68.3 (stage 1) | 76.2 (stage 1) | 70.3 (stage 1) | 65.8 (stage 1) |
-| Worst differential phase margin, 0.5 MS/s (stability) | ≥ 60° | extracted core (stages 1, 2), schematic (3 to 6) | 74.4 (stage 1) | 73.9 (stage 1) | 79.6 (stage 1) | 79.2 (stage 1) | 75.8 (stage 1) |
-| Common-mode phase margin, 4 MS/s (stability) | ≥ 60° | schematic, with estimated wire loads | 100.8 | 98.9 | 105.1 | 103.6 | 101.5 |
-| Common-mode phase margin, 0.5 MS/s (stability) | ≥ 60° | schematic, with estimated wire loads | 106.9 | 102.1 | 119.9 | 117.9 | 105.7 |
-| Bias settling after the supply ramp, 4 MS/s (startup) | ≤ 20 µs | schematic | 0 | 0 | 0.0157 | 0 | 0 |
-| Bias settling after the supply ramp, 0.5 MS/s (startup) | ≤ 20 µs | schematic | 1.07 | 0.984 | 1.87 | 1.03 | 0.629 |
-| Comparator offset, 3σ of 50 mismatch samples (offset) | ≤ 30 mV | schematic | 20.8 | | | | |
-| Power at 4 MS/s (convert) | ≤ 1500 µW | extracted core | 392 | 396 | 275 | 417 | 666 |
-| Power at 0.5 MS/s (convert_slow) | ≤ 200 µW | extracted core | 53.4 | | | | |
-| Largest switch Ron times 200 fF over 0.5 to 1.3 V (tgate) | ≤ 10 ns | schematic | 0.41 | 0.58 | 0.82 | 0.28 | 0.33 |
-| Non-overlap gap, shorter and longer (phases) | 3 to 12 ns | schematic | 7.00, 7.01 | 10.52, 10.59 | 10.24, 10.39 | 5.06, 5.10 | 5.49, 5.56 |
-| Lead of the advanced phases (phases) | 1.5 to 6 ns | schematic | 2.69, 2.70 | 3.27, 3.31 | 3.92, 3.98 | 1.84, 1.84 | 2.05, 2.09 |
-| Gap-reset pulse width (phases) | ≥ 2 ns | schematic | 3.46 | 5.29 | 5.07 | 2.61 | 2.66 |
-| Amplifier 2 alone, phase margin, 4 MS/s (pair_loop) | ≥ 60° | schematic | 81.2 | 75.9 | 103.0 | 92.2 | 74.3 |
-| Amplifier 2 alone, phase margin, 0.5 MS/s (pair_loop) | ≥ 60° | schematic | 92.7 | 81.9 | 112.2 | 115.8 | 81.4 |
-
-A start-up time of 0 means that the bias was within 2% of its final current
-before the supply ramp ended. The 0.5 MS/s code error, the offset and the
-power at 0.5 MS/s are held at tt alone. The power at 4 MS/s is specified at
-tt, and the other corners are shown for information. The smallest voltage
-across the tail of the amplifier input pair is 275 mV, at ss_cold in the
-4 MS/s mode, where at least 200 mV is needed.
-
-The drawn core costs residue accuracy. At tt the residue error is
-0.068 LSB with the core's schematic and 0.342 LSB with its extracted layout
-(residue bench, 2026-12-23), and the error follows the residue's sign and,
-more weakly, the previous sample's. The ratio of stage 1's capacitors is
-within 0.04% on the layout. Moving chosen couplings of the extracted core to
-ground shows that couplings among the summing-side nets (the summing nodes
-and both stages' top plates) cause most of the difference, which
-`doc/failures/core_summing_couplings.rst` records. Both figures are within
-the specification's 0.5 LSB, and the code error is at most 1 LSB at every
-corner, but the item stays on the pending list until the layout is mended.
-
-The core's own configuration (`signoff/core.toml`) holds its DRC, its LVS
-and two project rows on the extracted core alone:
-
-| Row | Limit | tt | ss_hot | ss_cold | ff_cold | ff_hot |
-|---|---|---|---|---|---|---|
-| Amplifier 1 stage 1 phase margin, 4 MS/s (core_loop) | ≥ 60° | 67.3 | 68.1 | 75.9 | 70.0 | 65.6 |
-| Amplifier 1 stage 1 phase margin, 0.5 MS/s (core_loop) | ≥ 60° | 74.2 | 73.7 | 79.4 | 79.0 | 75.6 |
-| Amplifier 1 stage 1 loop gain at 1 kHz, 4 MS/s (core_loop) | ≥ 42 dB | 57.6 | 56.4 | 57.9 | 57.7 | 50.6 |
-| Amplifier 1 stage 1 loop gain at 1 kHz, 0.5 MS/s (core_loop) | ≥ 42 dB | 53.8 | 52.3 | 53.5 | 54.1 | 44.5 |
-
-Capacitor matching of the drawn core, a stretch row: the standard deviation
-of stage 1's Cs/Cf ratio over 30 mismatch samples at tt is 0.033% (cap_match
-bench, extracted core). On the nominal layout the ratio is off by -0.037% in
-stage 1 and +0.039% in stage 2.
-
-The rows of the real-number model (SNDR, DNL, model agreement) and the
-logic's bench and flow have no figure yet. They are listed in
-`signoff/pending`.
-
-A clean-clone `.ci/run` took 131.9 CPU-minutes (user plus system time) and
-33.5 minutes on 8 cores. The recorded runs outside CI (crossings,
-over-range, whole-converter mismatch) are in `doc/records.md`.
+In the clean-clone `.ci/run` of commit 54317b6 (2026-12-23), the core's
+configuration signed off (`SIGNOFF PASS`) and the converter's configuration
+ended `SIGNOFF OPEN`: every row of the specification was met at every
+corner, and the open items are the project's own notes in
+`signoff/pending`. In brief, at tt: code error 1 LSB over 32 levels on
+transistors with the extracted core, SNDR 48.7 dB and largest DNL 0.29 LSB
+from the model, model against transistors within 1 LSB, 392 µW at 4 MS/s and
+53 µW at 0.5 MS/s. The four planted faults were caught. The run took
+198.1 CPU-minutes (user plus system time) and 73 minutes on 8 cores while
+other simulations shared the machine, which is over the project's budget of
+180 CPU-minutes; see the design review's case R3.
 
 ## Layout
 
@@ -135,8 +76,17 @@ reason for every size beside its device.
 | pipeline | The analog top: bias, phases, ladder, core, two pairs, 12 stage comparators and the flash |
 
 The correction logic (`rtl/teapipe_correct.sv`) aligns the 15 comparator bits
-and adds them into the code. In the transistor benches it runs in Icarus
-through ngspice's `d_cosim`.
+and adds them into the code, and `rtl/teapipe_logic.sv` adds the reset, the
+registered output, a two-stage synchroniser on `slow` and the valid flag. In
+the transistor benches the logic runs in Icarus through ngspice's `d_cosim`.
+`flow/run.py` takes it through the stock OpenROAD flow for sky130hd.
+
+The real-number model (`model/teapipe_model.sv`) computes each stage's
+residue from its capacitor ratio, gain, reference, offset and compression,
+each comparator's trip point with its offset, stage 1's tracking delay and
+a thermal noise estimate from `.noise`. The model bench
+(`benches/model/model_bench.py`) fits these to transistor runs at each
+corner and then runs the model with the logic in Icarus.
 
 ## Ports
 
@@ -146,17 +96,18 @@ through ngspice's `d_cosim`.
 | vrefp, vrefn, vcm | input | 1.2 V, 0.6 V and 0.9 V from the system |
 | clk | input | sampling clock, 4 MHz or 0.5 MHz, 50% duty |
 | slow | input | 0 selects 4 MS/s, 1 selects 0.5 MS/s |
+| rst_n | input | asynchronous reset of the logic, active low |
 | d[7:0] | output | offset-binary code, registered on clk rising |
+| valid | output | high once d holds a code converted after the analog part has settled |
 | vdd, vss | supply | 1.7 V to 1.9 V, ground |
 
-You must change `slow` and the clock rate only while the logic is held in
-reset. The reset, the valid flag and the synchroniser on `slow` belong to the
-control logic, which is not built yet.
+You must change `slow` and the clock rate only while `rst_n` is low.
 
 ## Running
 
-You need ngspice 45 with XSPICE, Icarus Verilog 13, Magic, Netgen, KLayout,
-Python 3 and the SKY130 PDK under `$PDK_ROOT`. The project also needs `signoff`, the sign-off command
+You need ngspice 45 with XSPICE, Icarus Verilog 13, Yosys, OpenROAD with the
+OpenROAD flow scripts under `$FLOW_HOME`, Magic, Netgen, KLayout, Python 3 and
+the SKY130 PDK under `$PDK_ROOT`. The project also needs `signoff`, the sign-off command
 installed on the build machine, which runs every bench at the specification's
 corners and holds each figure to its limit.
 
@@ -165,6 +116,11 @@ corners and holds each figure to its limit.
 | `make` | converts the 32 DC levels at typical and prints each level, its code and its error |
 | `make test` | builds the logic for the co-simulation and the core's layout, runs the project's own tests, runs `signoff run` on each configuration in `signoff/` (four simulations at a time, `JOBS=N` to change it), and prints `signoff/pending` |
 | `make layout` | builds the core's GDS from its Magic script |
+| `make model` | runs the model bench at typical: block characterisation, SNDR and DNL |
+| `make logic` | runs the logic's self-checking testbench and reset test |
+| `make flow` | takes the logic through the OpenROAD flow and prints its slacks and violations |
+| `make valid-record` | runs the converter on transistors long enough for valid to rise |
+| `make plots` | redraws the datasheet's plots, with matplotlib in its own environment under `build/` |
 | `make crossings`, `make overrange`, `make mismatch` | run the recorded benches outside CI and rewrite their tables in `doc/records.md` |
 | `signoff sim signoff/teapipe.toml BENCH --corner tt` | runs one bench at one corner while designing |
 
@@ -174,6 +130,7 @@ means that everything that failed is on the pending list in
 
 ## Documents
 
+- `doc/datasheet.md` is the user guide, with the results of every row.
 - `doc/records.md` holds the recorded runs outside CI: the crossings of the
   specification's ranges, the over-range recovery and the whole converter
   with mismatch.

@@ -1,0 +1,270 @@
+# teapipe datasheet
+
+teapipe is an 8-bit pipelined analog-to-digital converter for SKY130 at
+1.8 V. It converts a differential input of 1.2 V peak to peak at 4 MS/s, or
+at 0.5 MS/s with every bias current divided by 8, and it is meant as the
+shared monitoring converter of a sensor-hub chip. Six 1.5-bit
+switched-capacitor stages and a 2-bit flash resolve the input. Consecutive
+stages share one amplifier on alternate clock phases, so the six stages need
+three amplifiers. Digital correction adds the 15 decisions into the code,
+which cannot wrap: an input beyond full scale clips to 0 or 255.
+
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| vinp, vinn | input | differential analog input, 0.9 V ± 0.3 V a side |
+| vrefp, vrefn, vcm | input | 1.2 V, 0.6 V and 0.9 V from the system |
+| clk | input | sampling clock, 4 MHz or 0.5 MHz, 50% duty |
+| slow | input | 0 selects 4 MS/s, 1 selects 0.5 MS/s |
+| rst_n | input | asynchronous reset of the logic, active low |
+| d[7:0] | output | offset-binary code, registered on clk rising |
+| valid | output | high once d holds a code converted after the analog part has settled |
+| vdd, vss | supply | 1.7 V to 1.9 V, ground |
+
+## Operating conditions
+
+| Quantity | Value |
+|---|---|
+| Supply vdd | 1.7 V to 1.9 V |
+| Temperature | -40 °C to 125 °C |
+| References | vrefp 1.2 V, vrefn 0.6 V, vcm 0.9 V, each from a source of 50 Ω or less |
+| Input | each side 0.9 V ± 0.3 V from a source of 100 Ω or less |
+| Full scale | -0.6 V to +0.6 V differential, 1 LSB = 4.6875 mV |
+| Ideal transfer | code = floor((vinp - vinn + 0.6 V) / 1 LSB), clipped to 0 and 255 |
+
+## Timing and latency
+
+The input is sampled on the falling edge of clk. The code of that sample
+appears on d at the fourth rising edge of clk that follows, 3.5 clock periods
+after the sampling edge, in both modes.
+
+The valid flag is low while rst_n is low. It rises on the 128th rising edge
+of clk after rst_n is released in the 4 MS/s mode, and on the 131st in the
+0.5 MS/s mode, where the two-stage synchroniser on slow takes the mode three
+edges after reset and restarts the count. The 128 cycles cover the bias and
+common-mode settling and the pipeline's latency.
+
+You must change slow and the clock rate only while rst_n is low, and release
+rst_n once both are stable. A change of slow while converting also clears
+valid for 128 cycles, but codes already in the pipeline were converted with
+the old bias.
+
+The decision bits cross from the comparators to the logic inside the IP:
+odd stages and the flash are captured on clk rising and even stages on clk
+falling, half a period after each decision.
+
+## Power
+
+The analog part draws about 390 µW from the supply and the references at
+4 MS/s and about 53 µW at 0.5 MS/s at tt (table below). The logic adds
+15.4 µW at 4 MS/s by the flow's power report at its slow corner (20.5 µW at
+its fast corner).
+
+## Results
+
+The figures below come from the clean-clone `.ci/run` of commit 54317b6 on
+2026-12-23, which runs `signoff run` on every configuration in `signoff/`.
+The 4 MS/s mode is slow = 0. The corners are tt (1.8 V, 27 °C), ss_hot
+(1.7 V, 125 °C), ss_cold (1.7 V, -40 °C), ff_cold (1.9 V, -40 °C) and ff_hot
+(1.9 V, 125 °C), with the resistors and capacitors moved as the PDK pairs
+them. Amplifier 1 with stages 1 and 2 (the core) is simulated from its drawn
+layout, extracted with wiring capacitance and no wire resistance, wherever a
+bench contains it. Every other block is simulated from its schematic. The
+Source column says which, and names the model where a figure comes from it.
+
+### Conversion
+
+| Row | Limit | Source | tt | ss_hot | ss_cold | ff_cold | ff_hot |
+|---|---|---|---|---|---|---|---|
+| Code error, 32 levels at 4 MS/s (convert) | ≤ 1 LSB | extracted core | 1 | 1 | 0 | 1 | 1 |
+| Code error, 32 levels at 0.5 MS/s (convert_slow) | ≤ 1 LSB | extracted core | 1 | | | | |
+| Model against transistors, 32 levels at 4 MS/s (convert) | ≤ 1 LSB | model and extracted core | 1 | 1 | 1 | 1 | 1 |
+| SNDR at 511/1024 of fs (model) | ≥ 46 dB | model | 48.69 | 49.08 | 48.54 | 48.15 | 48.35 |
+| Largest DNL, stretch row (model) | ≤ 0.5 LSB | model | 0.285 | 0.191 | 0.251 | 0.288 | 0.349 |
+| Model against transistors, 16 tracked samples (model) | ≤ 0.5 LSB | model and extracted core | 0.114 | 0.094 | 0.238 | 0.089 | 0.104 |
+| Stage 1 residue error, input-referred (residue) | ≤ 0.5 LSB | extracted core | 0.342 | 0.262 | 0.291 | 0.313 | 0.328 |
+| Power at 4 MS/s (convert) | ≤ 1500 µW | extracted core | 392 | 396 | 275 | 418 | 667 |
+| Power at 0.5 MS/s (convert_slow) | ≤ 200 µW | extracted core | 53.4 | | | | |
+
+The 0.5 MS/s code error and power are held at tt alone, and the power at
+4 MS/s is specified at tt, so the other corners are shown for information.
+The model's parameters at each corner, as the model bench fitted them:
+
+| Parameter | tt | ss_hot | ss_cold | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| Stage 1 tracking delay at mid-scale (ns) | 0.73 | 1.21 | 1.61 | 0.43 | 0.54 |
+| Comparator offset on the ladder's taps (mV) | -18.9 | -14.9 | -19.4 | -23.8 | -17.8 |
+| Stage 1 input-referred noise (µV rms) | 206 | 227 | 159 | 190 | 258 |
+| Pair stage input-referred noise (µV rms) | 262 | 283 | 214 | 256 | 330 |
+
+### Amplifiers, bias and phases
+
+| Row | Limit | Source | tt | ss_hot | ss_cold | ff_cold | ff_hot |
+|---|---|---|---|---|---|---|---|
+| Worst differential phase margin, 4 MS/s (stability) | ≥ 60° | extracted core (stages 1, 2), schematic (3 to 6) | 67.6 (stage 1) | 68.3 (stage 1) | 76.2 (stage 1) | 70.3 (stage 1) | 65.8 (stage 1) |
+| Worst differential phase margin, 0.5 MS/s (stability) | ≥ 60° | extracted core (stages 1, 2), schematic (3 to 6) | 74.4 (stage 1) | 73.9 (stage 1) | 79.6 (stage 1) | 79.2 (stage 1) | 75.8 (stage 1) |
+| Common-mode phase margin, 4 MS/s (stability) | ≥ 60° | schematic, with estimated wire loads | 100.8 | 98.9 | 105.1 | 103.6 | 101.5 |
+| Common-mode phase margin, 0.5 MS/s (stability) | ≥ 60° | schematic, with estimated wire loads | 106.9 | 102.1 | 119.9 | 117.9 | 105.7 |
+| Amplifier 2 alone, phase margin, 4 MS/s (pair_loop) | ≥ 60° | schematic | 81.2 | 75.9 | 103.0 | 92.2 | 74.3 |
+| Amplifier 2 alone, phase margin, 0.5 MS/s (pair_loop) | ≥ 60° | schematic | 92.7 | 81.9 | 112.2 | 115.8 | 81.4 |
+| Bias settling after the supply ramp, 4 MS/s (startup) | ≤ 20 µs | schematic | 0 | 0 | 0.016 | 0 | 0 |
+| Bias settling after the supply ramp, 0.5 MS/s (startup) | ≤ 20 µs | schematic | 1.07 | 0.98 | 1.87 | 1.03 | 0.63 |
+| Comparator offset, 3σ of 50 mismatch samples (offset) | ±30 mV | schematic | -18.3 to 20.8 | | | | |
+| Largest switch Ron times 200 fF over 0.5 to 1.3 V (tgate) | ≤ 10 ns | schematic | 0.41 | 0.58 | 0.82 | 0.28 | 0.33 |
+| Non-overlap gap, shorter and longer (phases) | 3 to 12 ns | schematic | 7.00, 7.01 | 10.52, 10.59 | 10.24, 10.39 | 5.06, 5.10 | 5.49, 5.56 |
+| Lead of the advanced phases (phases) | 1.5 to 6 ns | schematic | 2.69, 2.70 | 3.27, 3.31 | 3.92, 3.98 | 1.84, 1.84 | 2.05, 2.09 |
+| Gap-reset pulse width (phases) | ≥ 2 ns | schematic | 3.46 | 5.29 | 5.07 | 2.61 | 2.66 |
+
+A start-up time of 0 means that the bias was within 2% of its final current
+before the supply ramp ended. The common-mode loops of amplifier 1 are
+measured on a schematic copy with the wire loads that were estimated before
+the core was drawn, because the drawn core has no port on those loops.
+
+The core's own configuration (`signoff/core.toml`) holds its DRC, its LVS
+and two rows on the extracted core alone:
+
+| Row | Limit | tt | ss_hot | ss_cold | ff_cold | ff_hot |
+|---|---|---|---|---|---|---|
+| Amplifier 1 stage 1 phase margin, 4 MS/s (core_loop) | ≥ 60° | 67.3 | 68.1 | 75.9 | 70.0 | 65.6 |
+| Amplifier 1 stage 1 phase margin, 0.5 MS/s (core_loop) | ≥ 60° | 74.2 | 73.7 | 79.4 | 79.0 | 75.6 |
+| Amplifier 1 stage 1 loop gain at 1 kHz, 4 MS/s (core_loop) | ≥ 42 dB | 57.6 | 56.4 | 57.9 | 57.7 | 50.6 |
+| Amplifier 1 stage 1 loop gain at 1 kHz, 0.5 MS/s (core_loop) | ≥ 42 dB | 53.8 | 52.3 | 53.5 | 54.1 | 44.5 |
+
+The capacitor matching of the drawn core, a stretch row, is 0.033% (standard
+deviation of stage 1's Cs/Cf over 30 mismatch samples at tt, extracted core).
+
+### Logic
+
+| Row | Limit | Figure |
+|---|---|---|
+| Mismatches against the model's expected codes (logic) | 0 | 0 |
+| Output bits unknown after reset (logic) | 0 | 0 |
+| Route and antenna violations (flow) | 0 | 0 |
+| Setup slack, slow and fast corners, 5% derate (flow) | ≥ 0 ns | 74.09, 74.62 |
+| Hold slack, slow and fast corners, 5% derate (flow) | ≥ 0 ns | 0.267, 0.160 |
+
+Four planted faults are caught in CI: a slipped decimal point in the Miller
+capacitors (caught by amplifier 2's own loop bench), crossed summing nodes of
+stage 2 in the layout script (caught by the core's LVS), swapped enables of
+the bias block's fast-mode short (caught by the model's SNDR) and stage 2
+captured on the wrong clock edge (caught by the logic bench).
+
+## Model
+
+The real-number model (`model/teapipe_model.sv`) follows the stage
+equation
+
+    residue = g ((1 + Cs/Cf) v - (Cs/Cf) D Vref_k) + offset + c u^3
+
+where u = 2v - D Vref is the ideal residue and g holds the finite loop gain
+and the incomplete settling at the end of the amplify phase. Stage 1 samples
+v = vin - t(vin) dvin/dt, where the tracking delay t is a quadratic in the
+input level. Each comparator trips at its threshold plus an offset and a
+memory term that follows its last decision. The outputs saturate 50 mV
+inside the supply. Thermal noise is a seeded Gaussian value a sample at
+each stage's input, whose size is an estimate from `.noise` of the sampling
+network and the amplifier in each phase's configuration. It is an estimate,
+because ngspice has no periodic noise analysis.
+
+The model bench characterises the blocks at each corner and then runs the
+model with the logic in Icarus:
+
+| Parameter | Source |
+|---|---|
+| Cs/Cf of stages 1 and 2 | the extracted core's MIM devices and wiring between each top plate and its plates |
+| Cs/Cf of stages 3 to 6 | the MDAC schematic |
+| g, Vref_k, offset and c of each stage | a fit to every stage's residue in a whole-pipeline run of a full-scale tone at 7/16 of fs |
+| Tracking delay of stage 1 | the same fit, over sixteen samples that visit sixteen evenly spaced phases |
+| Comparator offset and memory | two slow ramps through the +Vref/4 threshold on the ladder's taps, at `reltol=1e-5` |
+| Noise of each stage | `.noise` of the sampling network and of the amplifier, stage 1, stage 2 and a pair stage |
+
+The SNDR comes from 1024 points of a tone at 511/1024 of fs and 0.599 V
+peak, with the noise on. The DNL and INL come from code density on a ramp of
+32 samples a code with the noise off. The convert bench fits the stage
+transfers again to nine levels off the code centres that its own transistor
+run converts before and after the 32-level sweep, takes the comparator
+offset from the same ramps, and runs the noiseless model on the 32 levels.
+
+| Plot | |
+|---|---|
+| ![Model spectrum](model_spectrum.png) | ![Model DNL and INL](model_linearity.png) |
+
+Both plots come from `make plots` at tt (2026-12-23, commit 6e427c6):
+SNDR 48.69 dB, largest DNL 0.285 LSB and largest INL 0.217 LSB.
+
+Note that the model does not carry the wrong comparator decisions that the
+whole-pipeline decks show at ngspice's default `reltol`, which are numerical
+(see `failures/comparator_tone_decisions.rst`).
+
+## Logic
+
+| Figure | Value |
+|---|---|
+| Latency | code on d at the 4th rising edge after the sampling falling edge |
+| Valid | rises on the 128th rising edge after reset (4 MS/s), the 131st (0.5 MS/s) |
+| Die of the routed logic | 81 µm × 81 µm, sky130hd, 30% utilisation |
+
+The flow's slow corner is the kit's ss, 1.60 V, 100 °C Liberty and its fast
+corner ff, 1.95 V, -40 °C. The clock is 250 ns, and the even stages' bits
+are timed over the half period from clk rising to clk falling. The worst
+setup path is the recovery of rst_n into the falling-edge registers. The slacks
+and violations are in the Results section.
+
+The logic testbench checks every code centre and both sides of every code
+edge against the ideal transfer, over-range inputs, the latency, the valid
+sequence after reset and after each change of slow made under reset, and
+that no output is unknown after reset, in both modes.
+
+## Valid flag on transistors
+
+The recorded run `make valid-record` (tt, 2026-12-23, fixture of commit
+4278c01, extracted core) converts the sweep's first eight levels after a
+128-clock warm-up. Valid rose 129.51 clock periods after the start, which is
+the 128th rising edge after reset, and every level read after it had valid
+high:
+
+| Level | Ideal code | Code |
+|---|---|---|
+| 0 | 0 | 0 |
+| 1 | 8 | 7 |
+| 2 | 16 | 15 |
+| 3 | 25 | 24 |
+| 4 | 33 | 32 |
+| 5 | 41 | 40 |
+| 6 | 49 | 48 |
+| 7 | 58 | 57 |
+
+## Records outside CI
+
+`records.md` holds the crossings, the over-range recovery and the whole
+converter with mismatch. They were made before the model was built, with the
+same analog circuits, so their rows do not include the model difference.
+
+- Crossings: every row was met at the four crossings, with the worst stage 1
+  phase margin 63.9° at ss with passives low, 1.7 V and 125 °C.
+- Over-range: every ±0.65 V and ±0.7 V level clipped to 0 or 255 at tt and
+  ss_cold, and the following mid-scale level was within 1 LSB. Levels near
+  a threshold or at the far end that follow an over-range level were off by
+  up to 3 LSB at ss_cold (1 LSB at tt). This stays on the pending list.
+- Mismatch: over five seeds at tt, the code error was 1 to 4 LSB, with
+  offsets of -2.7 to +3.1 LSB and gain errors of +0.53 to +0.87%.
+
+## Layout
+
+![Core layout](core_layout.png)
+
+The core (amplifier 1 with its gap-reset switches and CMFB, and the
+switches, capacitors and reference selection of stages 1 and 2) covers
+18990 µm². Each stage's Cs and Cf units stand in a common-centroid array with
+a ring of dummies, the input pair is interdigitated, and the two sides are
+mirror images. It passes DRC and LVS in CI. The drawn core raises stage 1's
+residue error at tt from 0.068 LSB (schematic) to 0.342 LSB, mostly through
+couplings among its summing-side nets (`failures/core_summing_couplings.rst`).
+
+![Stage 1 residue](residue_settling.png)
+
+The residue plot shows stage 1's output through the residue bench's last
+four amplify phases (p2a high), at tt on the extracted core (`make plots`,
+2026-12-23, commit 6e427c6). Each threshold sample follows a full-scale
+sample, and the gap reset starts every amplify phase from zero.
