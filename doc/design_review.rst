@@ -62,8 +62,10 @@ results, except where a row names its run.
        of commit 54317b6 took 198.1 CPU-minutes and 73 minutes while other
        simulations shared the machine, over the budget. The model bench
        took about 30 minutes at its five corners and its planted fault
-       another 27, the convert bench 80 and convert_slow 19. The overrun
-       stays on the pending list as ``ci_budget``.
+       another 27, the convert bench 80 and convert_slow 19. A run of
+       commit 3b114ca on an otherwise idle machine took 217.0 CPU-minutes
+       and 69 minutes on 8 cores. The overrun stays on the pending list as
+       ``ci_budget``.
    * - R4
      - Minimum-size latch devices in a dual-pair StrongARM give 34 mV of
        offset (3 sigma), above the 30 mV row.

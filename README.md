@@ -41,8 +41,10 @@ transistors with the extracted core, SNDR 48.7 dB and largest DNL 0.29 LSB
 from the model, model against transistors within 1 LSB, 392 µW at 4 MS/s and
 53 µW at 0.5 MS/s. The four planted faults were caught. The run took
 198.1 CPU-minutes (user plus system time) and 73 minutes on 8 cores while
-other simulations shared the machine, which is over the project's budget of
-180 CPU-minutes; see the design review's case R3.
+other simulations shared the machine. A clean-clone run of commit 3b114ca on
+an otherwise idle machine gave the same verdicts in 217.0 CPU-minutes and 69
+minutes. Both are over the project's budget of 180 CPU-minutes, which stays
+open (see the design review's case R3).
 
 ## Layout
 

@@ -161,8 +161,8 @@ where u = 2v - D Vref is the ideal residue and g holds the finite loop gain
 and the incomplete settling at the end of the amplify phase. Stage 1 samples
 v = vin - t(vin) dvin/dt, where the tracking delay t is a quadratic in the
 input level. Each comparator trips at its threshold plus an offset and a
-memory term that follows its last decision. The outputs saturate 50 mV
-inside the supply. Thermal noise is a seeded Gaussian value a sample at
+memory term that follows its last decision. A differential residue
+saturates at ±(vdd - 50 mV). Thermal noise is a seeded Gaussian value a sample at
 each stage's input, whose size is an estimate from `.noise` of the sampling
 network and the amplifier in each phase's configuration. It is an estimate,
 because ngspice has no periodic noise analysis.
@@ -181,10 +181,12 @@ model with the logic in Icarus:
 
 The SNDR comes from 1024 points of a tone at 511/1024 of fs and 0.599 V
 peak, with the noise on. The DNL and INL come from code density on a ramp of
-32 samples a code with the noise off. The convert bench fits the stage
-transfers again to nine levels off the code centres that its own transistor
-run converts before and after the 32-level sweep, takes the comparator
-offset from the same ramps, and runs the noiseless model on the 32 levels.
+32 samples a code with the noise off. The convert bench fits each
+stage's gain, reference and offset again (without the cubic term, which
+nine points do not hold) to nine levels off the code centres that its own
+transistor run converts before and after the 32-level sweep, takes the
+comparator offset from the same ramps, and runs the noiseless model on the
+32 levels.
 
 | Plot | |
 |---|---|
