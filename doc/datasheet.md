@@ -59,7 +59,8 @@ falling, half a period after each decision.
 The analog part draws about 390 µW from the supply and the references at
 4 MS/s and about 53 µW at 0.5 MS/s at tt (table below). The logic adds
 15.4 µW at 4 MS/s by the flow's power report at its slow corner (20.5 µW at
-its fast corner).
+its fast corner), from the routed netlist of the flow bench (`signoff sim`,
+2026-12-23, commit 202446a).
 
 ## Results
 
@@ -205,7 +206,7 @@ whole-pipeline decks show at ngspice's default `reltol`, which are numerical
 |---|---|
 | Latency | code on d at the 4th rising edge after the sampling falling edge |
 | Valid | rises on the 128th rising edge after reset (4 MS/s), the 131st (0.5 MS/s) |
-| Die of the routed logic | 81 µm × 81 µm, sky130hd, 30% utilisation |
+| Die of the routed logic | 81 µm × 81 µm, sky130hd, 30% utilisation (flow bench, commit 202446a) |
 
 The flow's slow corner is the kit's ss, 1.60 V, 100 °C Liberty and its fast
 corner ff, 1.95 V, -40 °C. The clock is 250 ns, and the even stages' bits
