@@ -106,7 +106,7 @@ class EdgeTest(unittest.TestCase):
         edges[2]["bits"][3] = True
         # stage 3 takes stage 2's residue at edge 2
         edges[2]["even_r2"] = 0.33
-        parsed = ch.parse_edges(edge_text(edges))
+        parsed = ch.parse_edges(edge_text(edges), 1.8)
         points = ch.stage_points(parsed, [None, 0.3, None, None])
         self.assertEqual(points[1], [(0.3, 1, 0.11, 1)])
         self.assertEqual(points[2], [(0.11, 0, 0.22, 1)])
@@ -117,11 +117,29 @@ class EdgeTest(unittest.TestCase):
         edges = [blank_edge(k) for k in range(2)]
         text = edge_text(edges)
         with self.assertRaises(MeasureError):
-            ch.parse_edges(text.replace("r2=0.0", "r2=abc", 1))
+            ch.parse_edges(text.replace("r2=0.0", "r2=abc", 1), 1.8)
         with self.assertRaises(MeasureError):
-            ch.parse_edges("\n".join(line for line in text.splitlines() if "bit b7" not in line))
+            ch.parse_edges("\n".join(line for line in text.splitlines() if "bit b7" not in line), 1.8)
         with self.assertRaises(MeasureError):
-            ch.parse_edges("")
+            ch.parse_edges("", 1.8)
+
+
+    def test_bit_threshold_is_half_the_supply(self):
+        edges = [blank_edge(0)]
+        text = edge_text(edges).replace("bit b4 0.0", "bit b4 0.95")
+        self.assertTrue(ch.parse_edges(text, 1.8)[0]["b4"])
+        self.assertFalse(ch.parse_edges(text, 1.98)[0]["b4"])
+
+
+class KitParameterTest(unittest.TestCase):
+    def test_corner_value_adds_the_shift(self):
+        self.assertAlmostEqual(ch.corner_value("2e-15+corner_factor*2.3e-16"), 2.23e-15, delta=1e-20)
+        self.assertAlmostEqual(ch.corner_value("1.5e-07+corner_factor*-9.5e-08"), 0.55e-07, delta=1e-15)
+
+    def test_other_forms_fail(self):
+        for text in ("2e-15*corner_factor+1e-16", "2e-15+other*1e-16", "", "2e-15+corner_factor*x"):
+            with self.assertRaises(MeasureError):
+                ch.corner_value(text)
 
 
 class TripTest(unittest.TestCase):

@@ -25,6 +25,15 @@ FIGURE = re.compile(r"^(\w+)\s*=\s*(\S+)\s*$")
 EDGE_LINE = re.compile(r"^edge\s+(\d+)\s+(odd|even)\s+(.*)$")
 
 
+def run_bench(main, name):
+    """Run a bench's main; a measurement that can't be made exits 1 with the reason."""
+    try:
+        sys.exit(main())
+    except MeasureError as problem:
+        print(f"{name} bench: {problem}", file=sys.stderr)
+        sys.exit(1)
+
+
 class Corner:
     """Environment that signoff gives a command bench."""
 
@@ -192,8 +201,10 @@ tran 1n {clocks * corner.tclk}
 """
 
 
-def parse_edges(output):
-    """Per clock: sampling times, residues on the three amplifier outputs and the latched bits."""
+def parse_edges(output, vdd):
+    """Per clock: sampling times, residues on the three amplifier outputs and the latched bits.
+
+    A bit is high above half of vdd, the corner's supply."""
     edges = {}
     for line in output.splitlines():
         match = EDGE_LINE.match(line.strip()) if line.startswith("edge") else None
@@ -202,7 +213,7 @@ def parse_edges(output):
             if len(parts) != 5 or not parts[3].startswith("b"):
                 raise MeasureError(f"unreadable bit line: {line.strip()}")
             entry = edges.setdefault(int(parts[1]), {})
-            entry[parts[3]] = float(parts[4]) > 0.5 * float(os.environ.get("SIGNOFF_VDD", "1.8"))
+            entry[parts[3]] = float(parts[4]) > 0.5 * vdd
             continue
         if not line.startswith("edge"):
             continue
@@ -224,6 +235,13 @@ def parse_edges(output):
     if not edges or sorted(edges) != list(range(len(edges))):
         raise MeasureError("edges missing from the stage run")
     return [edges[k] for k in range(len(edges))]
+
+
+def stage_line(stage, ratio, fitted, count):
+    """One line that reports a stage's fitted transfer."""
+    return (f"stage {stage}: Cs/Cf {ratio:.5f}, gain {fitted['gain']:.5f}, "
+            f"reference {fitted['reference']:.5f} V, offset {fitted['offset'] * 1e3:.3f} mV, "
+            f"compression {fitted['compression']:.5f} /V2, {count} points")
 
 
 def decision(entry, stage):
@@ -311,6 +329,22 @@ def fit_stage(points, ratio, slopes=None, compression=True):
 
 # Capacitor ratios
 
+KIT_CORNER = re.compile(r"^\s*([-+.\deE]+)\s*\+\s*corner_factor\s*\*\s*([-+.\deE]+)\s*$")
+
+
+def corner_value(expression):
+    """The kit's 'nominal+corner_factor*shift' at a corner, where the factor is 1.
+
+    The Monte Carlo part after the braces is off at a corner; any other form is refused."""
+    match = KIT_CORNER.match(expression)
+    if not match:
+        raise MeasureError(f"unexpected form of a kit parameter: {expression}")
+    try:
+        return float(match.group(1)) + float(match.group(2))
+    except ValueError:
+        raise MeasureError(f"unexpected form of a kit parameter: {expression}") from None
+
+
 def mim_unit(header):
     """Capacitance per square micron and width correction of the MIM device at the corner."""
     values = {}
@@ -324,8 +358,7 @@ def mim_unit(header):
                 match = re.search(rf"^\.param\s+{name}\s*=\s*\{{([^}}]*)\}}", handle.read(), re.MULTILINE)
                 handle.seek(0)
                 if match:
-                    # the corner factor is 1 at a corner, and the Monte Carlo part is off
-                    values[name] = float(eval(match.group(1), {"__builtins__": {}}, {"corner_factor": 1.0}))
+                    values[name] = corner_value(match.group(1))
     if len(values) != 2:
         raise MeasureError("MIM parameters not found in the corner's header")
     return values["sw_cap_mim_ca"], values["sw_cap_mim_dw"] * 1e6

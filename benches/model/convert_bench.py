@@ -10,9 +10,8 @@ sys.path.insert(0, HERE)
 sys.path.insert(0, os.path.join(HERE, "..", "..", "scripts"))
 import characterise as ch  # noqa: E402
 import model_runs  # noqa: E402
-from levels import TAIL_FIT_LEVELS, WARM_FIT_LEVELS  # noqa: E402
+from levels import TAIL_FIT_LEVELS, WARM_FIT_LEVELS, level_volts  # noqa: E402
 from measure import MeasureError, code_errors, level_codes, parse_codes, valid_peak  # noqa: E402
-from levels import level_volts  # noqa: E402
 
 DECK = "benches/convert.sp"
 FIXTURE = "benches/converter.inc"
@@ -69,7 +68,7 @@ def main():
     print("valid stays low through the sweep")
 
     # stage transfers from the levels off the code centres, comparators, capacitors
-    edges = ch.parse_edges(output)
+    edges = ch.parse_edges(output, corner.vdd)
     points = ch.stage_points(edges, fit_inputs(edges))
     ratios = ch.core_ratios(corner)
     for stage in range(3, ch.STAGES + 1):
@@ -78,10 +77,7 @@ def main():
     for stage in range(1, ch.STAGES + 1):
         # nine levels hold three terms; a cubic fitted to them misplaced the end codes
         stages[stage] = ch.fit_stage(points[stage], ratios[stage], compression=False)
-        fitted = stages[stage]
-        print(f"stage {stage}: Cs/Cf {ratios[stage]:.5f}, gain {fitted['gain']:.5f}, "
-              f"reference {fitted['reference']:.5f} V, offset {fitted['offset'] * 1e3:.3f} mV, "
-              f"compression {fitted['compression']:.5f} /V2, {len(points[stage])} points")
+        print(ch.stage_line(stage, ratios[stage], stages[stage], len(points[stage])))
     comparator = ch.comparator_offset(corner)
     print("comparator offset {:.2f} mV, memory {:+.2f} mV, threshold {:.2f} mV".format(
         *(value * 1e3 for value in comparator)))
@@ -103,8 +99,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except MeasureError as problem:
-        print(f"convert bench: {problem}", file=sys.stderr)
-        sys.exit(1)
+    ch.run_bench(main, "convert")

@@ -37,7 +37,7 @@ def stage_run(corner):
               f"vinn_src vinn_src 0 sin(0.9 {-half} {frequency} 0 0 0)")
     clocks = WARM_EDGES + TRACK_SAMPLES + 2
     output = ch.run_deck(corner, "stages", ch.stage_deck(corner, source, clocks))
-    edges = ch.parse_edges(output)
+    edges = ch.parse_edges(output, corner.vdd)
     inputs, slopes = [], []
     for k, edge in enumerate(edges):
         level, slope = tone_at(TRACK_AMPLITUDE, frequency, edge["odd_t"])
@@ -77,10 +77,7 @@ def main():
     stages = {}
     for stage in range(1, ch.STAGES + 1):
         stages[stage] = ch.fit_stage(points[stage], ratios[stage], slopes if stage == 1 else None)
-        fitted = stages[stage]
-        print(f"stage {stage}: Cs/Cf {ratios[stage]:.5f}, gain {fitted['gain']:.5f}, "
-              f"reference {fitted['reference']:.5f} V, offset {fitted['offset'] * 1e3:.3f} mV, "
-              f"compression {fitted['compression']:.5f} /V2, {len(points[stage])} points")
+        print(ch.stage_line(stage, ratios[stage], stages[stage], len(points[stage])))
     # a decision that leaves the residue outside +-Vref is beyond what redundancy corrects
     beyond = sum(1 for level, d, _, _ in points[1] if abs(2 * level - d * ch.VREF) > ch.VREF + 2 * LSB)
     print(f"stage 1 decisions beyond the redundancy: {beyond} of {len(points[1])}")
@@ -137,8 +134,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except MeasureError as problem:
-        print(f"model bench: {problem}", file=sys.stderr)
-        sys.exit(1)
+    ch.run_bench(main, "model")
