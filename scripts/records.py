@@ -35,6 +35,9 @@ CONVERT_CROSSINGS = {"ff_hot_1v7"}
 ESTIMATE = {"convert_slow": 40, "convert": 10, "overrange": 10, "residue": 2,
             "stability": 1, "phases": 1}
 
+# ngspice's log of a command bench, which its script writes in the run's folder
+COMMAND_LOGS = {"convert": "convert.log"}
+
 # deck figures shown where no row judges them
 SHOWN = {"offset": [("offset_mv", "mV"), ("delay_ns", "ns")]}
 
@@ -243,7 +246,8 @@ class Run:
         return os.path.join(ROOT, self.folder, *parts)
 
     def deck_log(self, where=None):
-        return self.path("spec", self.bench, where or self.where, "run.log")
+        log = COMMAND_LOGS.get(self.bench, "run.log")
+        return self.path("spec", self.bench, where or self.where, log)
 
     def console(self):
         return read_text(os.path.join(ROOT, self.folder + ".log"))

@@ -213,6 +213,12 @@ class FolderTest(unittest.TestCase):
         self.assertIn("--at", run.command(2))
         self.assertIn("slow=1", run.command(2))
 
+    def test_command_bench_reads_its_ngspice_log(self):
+        run = records.mismatch_run(3)
+        self.assertTrue(run.deck_log("tt_sample_2").endswith(os.path.join("tt_sample_2", "convert.log")))
+        other = records.Run("crossings", records.CROSSINGS_CONFIG, "residue", "ff_hot_1v7")
+        self.assertTrue(other.deck_log().endswith(os.path.join("ff_hot_1v7", "run.log")))
+
     def test_mismatch_seeds(self):
         run = records.mismatch_run(3)
         self.make(run, exit=0)
