@@ -60,12 +60,19 @@ results, except where a row names its run.
        configuration) took 131.9 CPU-minutes and 33.5 minutes on 8 cores
        (2026-12-23). With the model, the logic bench and the flow, the run
        of commit 54317b6 took 198.1 CPU-minutes and 73 minutes while other
-       simulations shared the machine, over the budget. The model bench
-       took about 30 minutes at its five corners and its planted fault
-       another 27, the convert bench 80 and convert_slow 19. A run of
-       commit 3b114ca on an otherwise idle machine took 217.0 CPU-minutes
-       and 69 minutes on 8 cores. The overrun stays on the pending list as
-       ``ci_budget``.
+       simulations shared the machine, and a run of commit 3b114ca took
+       217.0 CPU-minutes and 69 minutes on 8 cores, four simulations at a
+       time. In that run the convert deck at tt took 20.3 minutes; the same
+       deck alone on the idle machine took 12.3 CPU-minutes, so that run
+       was slowed by the machine's load, whose cause was not found. The
+       clean-clone run of commit 3cb258b, pinned to 2 cores with
+       ``taskset`` as on a 2-core CI machine (sign-off then runs one
+       simulation a core: four on 2 cores would have stretched each run
+       towards its time-out), took 142.5 CPU-minutes and 79 minutes:
+       convert 71, model 17, its planted fault 15, convert_slow 12,
+       residue 11 and stability 9 (minutes from each run folder's files).
+       The budget holds; the specification's aim of 30 minutes for CI does
+       not (69 minutes on 8 cores).
    * - R4
      - Minimum-size latch devices in a dual-pair StrongARM give 34 mV of
        offset (3 sigma), above the 30 mV row.

@@ -32,19 +32,20 @@ every corner, with the run that made each figure and whether it comes from
 the schematic, the extracted core or the model. It also covers the ports,
 timing, latency and the recorded runs outside CI.
 
-In the clean-clone `.ci/run` of commit 54317b6 (2026-12-23), the core's
-configuration signed off (`SIGNOFF PASS`) and the converter's configuration
-ended `SIGNOFF OPEN`: every row of the specification was met at every
-corner, and the open items are the project's own notes in
-`signoff/pending`. In brief, at tt: code error 1 LSB over 32 levels on
-transistors with the extracted core, SNDR 48.7 dB and largest DNL 0.29 LSB
-from the model, model against transistors within 1 LSB, 392 µW at 4 MS/s and
-53 µW at 0.5 MS/s. The four planted faults were caught. The run took
-198.1 CPU-minutes (user plus system time) and 73 minutes on 8 cores while
-other simulations shared the machine. A clean-clone run of commit 3b114ca on
-an otherwise idle machine gave the same verdicts in 217.0 CPU-minutes and 69
-minutes. Both are over the project's budget of 180 CPU-minutes, which stays
-open (see the design review's case R3).
+In the clean-clone `.ci/run` of commit 3cb258b (2026-12-23, empty HOME,
+pinned to 2 cores with `taskset` as on a 2-core CI machine), both
+configurations signed off (`SIGNOFF PASS`): every row of the specification
+was met at every corner, and `signoff/pending` holds only the project's own
+notes. Its figures equal those of the run of commit 54317b6 that the
+datasheet gives (signoff's table of every row at every corner, and every line
+that the convert and model benches printed at each corner, compared equal).
+In brief, at tt: code error 1 LSB over 32 levels on transistors with the
+extracted core, SNDR 48.7 dB and largest DNL 0.29 LSB from the model, model
+against transistors within 1 LSB, 392 µW at 4 MS/s and 53 µW at 0.5 MS/s.
+The four planted faults were caught. The run took 142.5 CPU-minutes (user
+plus system time) and 79 minutes on the 2 cores, within the project's budget
+of 180 CPU-minutes. The specification's aim of 30 minutes for CI is not met
+(see the design review's case R3).
 
 ## Layout
 
@@ -116,7 +117,7 @@ corners and holds each figure to its limit.
 | Command | What it does |
 |---|---|
 | `make` | converts the 32 DC levels at typical and prints each level, its code and its error |
-| `make test` | builds the logic for the co-simulation and the core's layout, runs the project's own tests, runs `signoff run` on each configuration in `signoff/` (four simulations at a time, `JOBS=N` to change it), and prints `signoff/pending` |
+| `make test` | builds the logic for the co-simulation and the core's layout, runs the project's own tests, runs `signoff run` on each configuration in `signoff/` (four simulations at a time, or one a core on a machine with fewer than four, `JOBS=N` to change it), and prints `signoff/pending` |
 | `make layout` | builds the core's GDS from its Magic script |
 | `make model` | runs the model bench at typical: block characterisation, SNDR and DNL |
 | `make logic` | runs the logic's self-checking testbench and reset test |

@@ -66,6 +66,9 @@ its fast corner), from the routed netlist of the flow bench (`signoff sim`,
 
 The figures below come from the clean-clone `.ci/run` of commit 54317b6 on
 2026-12-23, which runs `signoff run` on every configuration in `signoff/`.
+The clean-clone run of commit 3cb258b on 2 cores gave the same figures:
+signoff's table of every row at every corner, and every line that the convert
+and model benches printed at each corner, compared equal.
 The 4 MS/s mode is slow = 0. The corners are tt (1.8 V, 27 °C), ss_hot
 (1.7 V, 125 °C), ss_cold (1.7 V, -40 °C), ff_cold (1.9 V, -40 °C) and ff_hot
 (1.9 V, 125 °C), with the resistors and capacitors moved as the PDK pairs
