@@ -45,5 +45,7 @@ Status
 Not fixed. The next layout pass should keep the two stages' top-plate
 wiring apart and away from the summing-node trunk, and shield it, then
 repeat the experiment above. The over-range followers at ss_cold
-(``doc/records.md``) are likely to share this cause. The item stays on the
-pending list.
+(``doc/records.md``) are likely to share this cause, and stay on the pending
+list as ``overrange_follower``. The raised residue and code errors
+themselves meet their rows, so they are not on the pending list, which holds
+only what fails; this note and the datasheet keep the lost margin.

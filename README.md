@@ -35,13 +35,15 @@ timing, latency and the recorded runs outside CI.
 In the clean-clone `.ci/run` of commit 3cb258b (2026-12-23, empty HOME,
 pinned to 2 cores with `taskset` as on a 2-core CI machine), both
 configurations signed off (`SIGNOFF PASS`): every row of the specification
-was met at every corner, and `signoff/pending` holds only the project's own
-notes. Its figures equal those of the run of commit 54317b6 that the
+was met at every corner. `signoff/pending` holds one row, the over-range
+follower of the recorded over-range run (design review R8), which that record
+misses at ss_cold. Its figures equal those of the run of commit 54317b6 that the
 datasheet gives (signoff's table of every row at every corner, and every line
 that the convert and model benches printed at each corner, compared equal).
 In brief, at tt: code error 1 LSB over 32 levels on transistors with the
 extracted core, SNDR 48.7 dB and largest DNL 0.29 LSB from the model, model
-against transistors within 1 LSB, 392 µW at 4 MS/s and 53 µW at 0.5 MS/s.
+against transistors within 1 LSB, and 392 µW at 4 MS/s and 53 µW at 0.5 MS/s
+on transistors with the extracted core.
 The four planted faults were caught. The run took 142.5 CPU-minutes (user
 plus system time) and 79 minutes on the 2 cores, within the project's budget
 of 180 CPU-minutes. The specification's aim of 30 minutes for CI is not met
@@ -53,7 +55,8 @@ of 180 CPU-minutes. The specification's aim of 30 minutes for CI is not met
 
 The core (amplifier 1 with its gap-reset switches and CMFB, and the switches,
 capacitors and reference selection of stages 1 and 2) is drawn by
-`layout/core.tcl` in Magic and covers 18990 um^2. Each stage's Cs and Cf
+`layout/core.tcl` in Magic and covers 18990 um^2 (96.71 um by 196.36 um, the
+bounding box of the GDS that the clean-clone run of commit 3cb258b built). Each stage's Cs and Cf
 units stand in a common-centroid array with a ring of dummies, the input pair
 is interdigitated (ABBA), and the loads, the second stage and every bus are
 mirrored about the differential axis. `make layout` builds

@@ -262,7 +262,8 @@ same analog circuits, so their rows do not include the model difference.
 
 The core (amplifier 1 with its gap-reset switches and CMFB, and the
 switches, capacitors and reference selection of stages 1 and 2) covers
-18990 µm². Each stage's Cs and Cf units stand in a common-centroid array with
+18990 µm² (96.71 µm by 196.36 µm, the bounding box of the GDS built in the
+clean-clone run of commit 3cb258b). Each stage's Cs and Cf units stand in a common-centroid array with
 a ring of dummies, the input pair is interdigitated, and the two sides are
 mirror images. It passes DRC and LVS in CI. The drawn core raises stage 1's
 residue error at tt from 0.068 LSB (schematic) to 0.342 LSB, mostly through
