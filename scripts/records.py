@@ -14,10 +14,12 @@ import tomllib
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 sys.path.insert(0, os.path.join(ROOT, "scripts"))
+sys.path.insert(0, os.path.join(ROOT, "benches", "model"))
 
 from measure import MeasureError, parse_codes, worst_code_error  # noqa: E402
 from transfer import level_errors, line_fit  # noqa: E402
 import overrange_levels  # noqa: E402
+import convert_bench  # noqa: E402
 
 BUILD = os.path.join("build", "records")
 PAGE = os.path.join("doc", "records.md")
@@ -36,7 +38,7 @@ ESTIMATE = {"convert_slow": 40, "convert": 10, "overrange": 10, "residue": 2,
             "stability": 1, "phases": 1}
 
 # ngspice's log of a command bench, which its script writes in the run's folder
-COMMAND_LOGS = {"convert": "convert.log"}
+COMMAND_LOGS = {"convert": convert_bench.RUN + ".log"}
 
 # deck figures shown where no row judges them
 SHOWN = {"offset": [("offset_mv", "mV"), ("delay_ns", "ns")]}

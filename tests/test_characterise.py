@@ -123,7 +123,6 @@ class EdgeTest(unittest.TestCase):
         with self.assertRaises(MeasureError):
             ch.parse_edges("", 1.8)
 
-
     def test_bit_threshold_is_half_the_supply(self):
         edges = [blank_edge(0)]
         text = edge_text(edges).replace("bit b4 0.0", "bit b4 0.95")

@@ -354,11 +354,11 @@ def mim_unit(header):
         if "parameters_cap" not in os.path.basename(path):
             continue
         with open(path) as handle:
-            for name in ("sw_cap_mim_ca", "sw_cap_mim_dw"):
-                match = re.search(rf"^\.param\s+{name}\s*=\s*\{{([^}}]*)\}}", handle.read(), re.MULTILINE)
-                handle.seek(0)
-                if match:
-                    values[name] = corner_value(match.group(1))
+            text = handle.read()
+        for name in ("sw_cap_mim_ca", "sw_cap_mim_dw"):
+            match = re.search(rf"^\.param\s+{name}\s*=\s*\{{([^}}]*)\}}", text, re.MULTILINE)
+            if match:
+                values[name] = corner_value(match.group(1))
     if len(values) != 2:
         raise MeasureError("MIM parameters not found in the corner's header")
     return values["sw_cap_mim_ca"], values["sw_cap_mim_dw"] * 1e6

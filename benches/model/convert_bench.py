@@ -16,6 +16,8 @@ from measure import MeasureError, code_errors, level_codes, parse_codes, valid_p
 DECK = "benches/convert.sp"
 FIXTURE = "benches/converter.inc"
 LEVELS = "benches/levels.inc"
+# name of the transistor run: its deck and ngspice log in the run's folder, which records read
+RUN = "convert"
 WARM = 8
 CLOCKS = WARM + 40
 
@@ -58,7 +60,7 @@ def main():
         raise MeasureError("the convert bench runs at 4 MS/s")
 
     # transistors
-    output = ch.run_deck(corner, "convert", transistor_deck(corner))
+    output = ch.run_deck(corner, RUN, transistor_deck(corner))
     codes = parse_codes(output)
     errors = code_errors(codes)
     power = ch.figures(output, ["power_uw"])["power_uw"]
