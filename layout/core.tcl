@@ -178,47 +178,12 @@ proc plan_caps {units} {
 # Rows, top to bottom
 set rows {}
 
-# Stage capacitors: stage 1 cross-coupled per side, stage 2 mirrored, dummy ring. The
-# third item orders each bus. Stage 1's top-plate track lies between its Cs and Cf
-# tracks, which swap sides from row to row, so the wiring adds the same to both.
-# Stage 2 has one row, so a shield keeps its top-plate track apart, and each side's
-# two units are drawn as mirror images with their bottom-plate leads facing.
-set dl {vss vss 6.77 0}
-set dr {vss vss 6.77 1}
-set dummies [list $dl $dl $dl $dr $dr $dr]
-lappend rows [list caps $dummies vss]
-lappend rows [list caps [list $dl {topp1 csp1 6.77 0} {topp1 cfp1 6.77 0} \
-    {topn1 cfn1 6.77 1} {topn1 csn1 6.77 1} $dr] {csp1 topp1 cfp1 vss}]
-lappend rows [list caps [list $dl {topp1 cfp1 6.77 0} {topp1 csp1 6.77 0} \
-    {topn1 csn1 6.77 1} {topn1 cfn1 6.77 1} $dr] {cfp1 topp1 csp1 vss}]
-lappend rows [list caps [list $dl {topp2 csp2 6.77 0} {topp2 cfp2 6.77 1} \
-    {topn2 cfn2 6.77 0} {topn2 csn2 6.77 1} $dr] {topp2 vss csp2 cfp2}]
-lappend rows [list caps $dummies vss]
-
-# Stage switches and gap reset, from the output side at the edges to the summing side
-# at the centre; no summing-side strip stands next to an output or reference strip.
-# Every strip crosses the whole bus, so the summing-side and output-side tracks run
-# across both halves: a crossing on one side then meets the same crossing with the
-# other side's twin, and the two cancel in the differential charge. Grounded shields
-# part the summing-side tracks at the edges from the output-side ones in the middle.
-# Each output track has a shield on its outer side and an empty track on its inner
-# side, so outp and outn meet the same neighbours.
-set left [tgates {
-    {csp2 outp p2 p2b 1} {outp cfp2 p2 p2b 1} {cfp2 outp p1 p1b 2}
-    {cfp1 outp p2 p2b 3} {outp outn pg pgb 1}
-    {vinp cfp1 p1 p1b 2} {vinp csp1 p1 p1b 2} {vcm topp2 p2a p2ab 1}
-    {topp2 sump p1 p1b 2} {topp1 vcm p1a p1ab 2} {topp1 sump p2 p2b 3}
-}]
-set order {
-    topp1 sump topp2 vss csp2 cfp2 vss outp - vcm - outn vss csp1 cfp1 vss topn2 sumn topn1 vinp
-}
-lappend rows [list pair [concat $left [tgates {{sump sumn pg pgb 1}}] [mirror_columns $left]] $order]
-
-# Reference selection, two for stage 1 and one for stage 2. Stage 2's stands on the
-# axis and stage 1's second one is drawn mirrored, so that the row is its own mirror
-# image. In the shared strip bus a
-# p strip over an n strip of another net must have its track above, so the decode
-# columns pair vdd and p-only nets over nets shared with the n row.
+# Reference selection, two for stage 1 above the capacitors and one for stage 2 under
+# them, so that neither stage's bottom-plate trunks cross the other stage's top-plate
+# tracks. Stage 1's second one is drawn mirrored, so that its row is its own mirror
+# image. In the shared strip bus a p strip over an n strip of another net must have its
+# track above, so the decode columns pair vdd and p-only nets over nets shared with the
+# n row.
 proc dacsel {tag botp botn hi lo pa pab} {
     foreach net {hib lob mid midb zx dacp dacn} {set $net $tag$net}
     set left [tgates [list \
@@ -236,20 +201,69 @@ proc dacsel {tag botp botn hi lo pa pab} {
     return [concat $left $decode $right]
 }
 lappend rows [list pair [concat [dacsel da_ csp1 csn1 hi1 lo1 p2 p2b] \
-    [dacsel dc_ csp2 csn2 hi2 lo2 p1 p1b] [mirror_columns [dacsel db_ csp1 csn1 hi1 lo1 p2 p2b]]]]
+    [mirror_columns [dacsel db_ csp1 csn1 hi1 lo1 p2 p2b]]]]
 
-# Amplifier: CMFB switches and first-stage gap reset
+# Stage capacitors: stage 1 cross-coupled per side, stage 2 mirrored, dummy ring. The
+# third item orders each bus. Stage 1's top-plate track lies between its Cs and Cf
+# tracks, which swap sides from row to row, so the wiring adds the same to both.
+# Stage 2 has one row, so a shield keeps its top-plate track apart, and each side's
+# two units are drawn as mirror images with their bottom-plate leads facing.
+set dl {vss vss 6.77 0}
+set dr {vss vss 6.77 1}
+set dummies [list $dl $dl $dl $dr $dr $dr]
+lappend rows [list caps $dummies vss]
+lappend rows [list caps [list $dl {topp1 csp1 6.77 0} {topp1 cfp1 6.77 0} \
+    {topn1 cfn1 6.77 1} {topn1 csn1 6.77 1} $dr] {csp1 topp1 cfp1 vss}]
+lappend rows [list caps [list $dl {topp1 cfp1 6.77 0} {topp1 csp1 6.77 0} \
+    {topn1 csn1 6.77 1} {topn1 cfn1 6.77 1} $dr] {cfp1 topp1 csp1 vss}]
+# a row of grounded dummies keeps stage 1's top plates away from stage 2's plates
+lappend rows [list caps $dummies vss]
+lappend rows [list caps [list $dl {topp2 csp2 6.77 0} {topp2 cfp2 6.77 1} \
+    {topn2 cfn2 6.77 0} {topn2 csn2 6.77 1} $dr] {topp2 vss csp2 cfp2}]
+lappend rows [list caps $dummies vss]
+
+lappend rows [list pair [dacsel dc_ csp2 csn2 hi2 lo2 p1 p1b]]
+
+# Summing-side switches in a row of their own under the capacitors, with a short bus
+# that holds nothing but the top plates, the summing nodes and vcm behind grounded
+# shields. Each in-loop switch has an always-off dummy of its size beside it from the
+# same top plate to the other summing node, drawn the same way, so that its drain,
+# source and stub coupling reaches both summing nodes equally.
+set left [tgates {
+    {vcm topp2 p2a p2ab 1} {topp2 sumn vss vdd 2} {topp2 sump p1 p1b 2}
+    {vcm topp1 p1a p1ab 2} {sumn topp1 vss vdd 3} {topp1 sump p2 p2b 3}
+}]
+lappend rows [list pair [concat $left [tgates {{sump sumn pg pgb 1}}] [mirror_columns $left]] \
+    {vcm vss topp2 vss sump vss topp1 vss sumn vss}]
+
+# Stage switches and gap reset, from the output side at the edges to the inputs at the
+# centre. Every strip crosses the whole bus, so the tracks run across both halves: a
+# crossing on one side then meets the same crossing with the other side's twin, and the
+# two cancel in the differential charge. Each output track has a shield on its outer
+# side and an empty track on its inner side, so outp and outn meet the same neighbours.
+set left [tgates {
+    {csp2 outp p2 p2b 1} {outp cfp2 p2 p2b 1} {cfp2 outp p1 p1b 2}
+    {cfp1 outp p2 p2b 3} {outp outn pg pgb 1}
+    {vinp cfp1 p1 p1b 2} {vinp csp1 p1 p1b 2}
+}]
+set order {
+    csp2 cfp2 vss outp - outn vss csp1 cfp1 vss vinp
+}
+lappend rows [list pair [concat $left [mirror_columns $left]] $order]
+
+# Amplifier: CMFB switches and the gap reset of the first stage and the Miller nodes
 set left [tgates {
     {ap vcm p1 p1b 1} {bp ib p1 p1b 1} {ap outp p2 p2b 1} {bp cmc p2 p2b 1}
     {cp vcm p2 p2b 1} {dp ib p2 p2b 1} {cp outp p1 p1b 1} {dp cmc p1 p1b 1}
 }]
-set gap {{{p 5.7 0.5 {pgb} {d1a d1b}} {}}}
-lappend rows [list pair [concat $left $gap [mirror_columns $left]]]
+# Each reset device is drawn as two halves mirrored about the axis
+set gap {{{p 2.85 0.5 {pgb} {d1a d1b}} {}} {{p 2.85 0.5 {pgb} {za zb}} {}}}
+lappend rows [list pair [concat $left $gap [mirror_columns $gap] [mirror_columns $left]]]
 
 # Amplifier: loads, second stage and nulling devices mirrored, input pair ABBA with
 # dummies at its ends. The two rows share no strip bus because their devices differ.
 set p {
-    {p 1.75 0.35 {y y y y} {d1a za d1a za d1a}}
+    {p 1.375 0.35 {y y y y} {d1a za d1a za d1a}}
     {p 5 1 {d1a d1a d1a d1a d1a d1a d1a d1a} {vdd outp vdd outp vdd outp vdd outp vdd}}
     {p 2.5 1 {vdd pld pld} {vdd vdd d1a vdd}}
 }

@@ -34,10 +34,12 @@ xr8 r7 vss vss sky130_fd_pr__res_high_po w=0.69 l=48
 xshort rt vss slowb slow vdd vss tgate
 
 * Output legs
-* 2.5 times the core branch gives 5 uA at 4 MS/s, 0.625 uA at 0.5 MS/s
-xo1 ib1 pg vdd vdd sky130_fd_pr__pfet_01v8 w=70 l=1.5 as=20.3 ad=20.3 ps=140.58 pd=140.58
-xo2 ib2 pg vdd vdd sky130_fd_pr__pfet_01v8 w=70 l=1.5 as=20.3 ad=20.3 ps=140.58 pd=140.58
-xo3 ib3 pg vdd vdd sky130_fd_pr__pfet_01v8 w=70 l=1.5 as=20.3 ad=20.3 ps=140.58 pd=140.58
+* 3.75 times the core branch gives 7.5 uA at 4 MS/s, 0.94 uA at 0.5 MS/s. At 5 uA the
+* amplifiers still slewed and settled with a 17 ns time constant at ss_cold, so a full-scale
+* residue kept about 1 LSB of the residue before it.
+xo1 ib1 pg vdd vdd sky130_fd_pr__pfet_01v8 w=105 l=1.5 as=30.45 ad=30.45 ps=210.58 pd=210.58
+xo2 ib2 pg vdd vdd sky130_fd_pr__pfet_01v8 w=105 l=1.5 as=30.45 ad=30.45 ps=210.58 pd=210.58
+xo3 ib3 pg vdd vdd sky130_fd_pr__pfet_01v8 w=105 l=1.5 as=30.45 ad=30.45 ps=210.58 pd=210.58
 
 * Start-up
 * The capacitor holds st low while vdd ramps, so xinject pulls ng up until the core current,

@@ -22,6 +22,13 @@ xtap1 topp sump pa pab vdd vss tgate
 xtap2 topp sump pa pab vdd vss tgate
 xtan1 topn sumn pa pab vdd vss tgate
 xtan2 topn sumn pa pab vdd vss tgate
+
+* always-off dummies to the other side's summing node, so the in-loop switch's coupling
+* to its own summing node is matched on the twin
+xdap1 topp sumn vss vdd vdd vss tgate
+xdap2 topp sumn vss vdd vdd vss tgate
+xdan1 topn sump vss vdd vdd vss tgate
+xdan2 topn sump vss vdd vdd vss tgate
 xfbp1 cfp outp pa pab vdd vss tgate
 xfbp2 cfp outp pa pab vdd vss tgate
 xfbn1 cfn outn pa pab vdd vss tgate

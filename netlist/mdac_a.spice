@@ -34,6 +34,18 @@ xtap3 topp sump pa pab vdd vss tgate
 xtan1 topn sumn pa pab vdd vss tgate
 xtan2 topn sumn pa pab vdd vss tgate
 xtan3 topn sumn pa pab vdd vss tgate
+
+* Dummy in-loop switches, always off, from each top plate to the other side's summing
+* node. The in-loop switch couples its top plate to its own summing node by about 3.6 fF
+* of drain, source and stub, and the gap reset then turned the floating top plate's
+* voltage into summing-node charge (0.3 LSB of residue error in the drawn core). Equal
+* coupling to both summing nodes leaves only a common-mode charge.
+xdap1 topp sumn vss vdd vdd vss tgate
+xdap2 topp sumn vss vdd vdd vss tgate
+xdap3 topp sumn vss vdd vdd vss tgate
+xdan1 topn sump vss vdd vdd vss tgate
+xdan2 topn sump vss vdd vdd vss tgate
+xdan3 topn sump vss vdd vdd vss tgate
 xfbp1 cfp outp pa pab vdd vss tgate
 xfbp2 cfp outp pa pab vdd vss tgate
 xfbp3 cfp outp pa pab vdd vss tgate

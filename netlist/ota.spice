@@ -10,17 +10,18 @@
 
 * Bias termination
 * Every current below is mirrored from this gate, so the slow mode scales the whole amplifier.
+* The bias block feeds it 7.5 uA at 4 MS/s.
 xbias ib ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
 
 * Input pair
 * low Vt keeps the tail above 200 mV at ss_cold; 10/0.5 sits in weak inversion for gm/Id
 xina d1a inp tail vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 as=2.9 ad=2.9 ps=20.58 pd=20.58
 xinb d1b inn tail vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 as=2.9 ad=2.9 ps=20.58 pd=20.58
-* 2x the bias diode, 10 uA
+* 2x the bias diode, 15 uA
 xtail tail ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
 
 * First-stage loads
-* two units of xcdio each, 5 uA; equal units keep the 2:1 ratio at every corner
+* two units of xcdio each, 7.5 uA; equal units keep the 2:1 ratio at every corner
 xlda1 d1a pld vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.5 l=1 as=0.725 ad=0.725 ps=5.58 pd=5.58
 xlda2 d1a pld vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.5 l=1 as=0.725 ad=0.725 ps=5.58 pd=5.58
 xldb1 d1b pld vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.5 l=1 as=0.725 ad=0.725 ps=5.58 pd=5.58
@@ -35,9 +36,9 @@ xsnb vdd d1b ctail vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 as=0.29 ad=0.29 ps=2.
 * two sense units, so the loop balances at d1 = x
 xsref1 pld x ctail vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xsref2 pld x ctail vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-* the bias diode's size, 5 uA, so half of it through xsref feeds xcdio one load unit's current
+* the bias diode's size, 7.5 uA, so half of it through xsref feeds xcdio one load unit's current
 xctail ctail ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
-* one load unit, 2.5 uA
+* one load unit, 3.75 uA
 xcdio pld pld vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.5 l=1 as=0.725 ad=0.725 ps=5.58 pd=5.58
 
 * Second-stage replica
@@ -46,25 +47,26 @@ xrep x x vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4.44 l=1 as=1.288 ad=1.288 ps=9.4
 * one Vsg below x; its gate voltage biases the nulling devices. 0.5/0.35 keeps it near
 * strong inversion in the slow mode, where 1.55/0.35 sat in weak inversion at ss_cold
 xzrep y y x vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 as=0.145 ad=0.145 ps=1.58 pd=1.58
-* 0.4x the bias diode, 2 uA
+* 0.4x the bias diode, 3 uA
 xrsink y ib vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=2 as=0.232 ad=0.232 ps=2.18 pd=2.18
 
 * Second stage
-* 40/1 at 18 uA, moderate inversion; L=1 for the Early voltage that the DC gain needs at
+* 40/1 at 27 uA, moderate inversion; L=1 for the Early voltage that the DC gain needs at
 * ff_hot in the slow mode, where the 20/0.5 device left 32 dB of loop gain
 xouta outp d1a vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 as=11.6 ad=11.6 ps=80.58 pd=80.58
 xoutb outn d1b vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 as=11.6 ad=11.6 ps=80.58 pd=80.58
-* 3.6x the bias diode at cmc = ib, 18 uA; L=2 for gain
+* 3.6x the bias diode at cmc = ib, 27 uA; L=2 for gain
 xsinka outp cmc vss vss sky130_fd_pr__nfet_01v8 w=7.2 l=2 as=2.088 ad=2.088 ps=14.98 pd=14.98
 xsinkb outn cmc vss vss sky130_fd_pr__nfet_01v8 w=7.2 l=2 as=2.088 ad=2.088 ps=14.98 pd=14.98
 
 * Miller compensation
 * The nulling device has the Vsg of xzrep, so its resistance follows 1/gm of the second
-* stage in both modes. 7/0.35 balances two limits, seen with 400 fF: wider devices cost
-* margin at ff_hot (11/0.35 gave 62.5 degrees), and narrower ones put the zero under the
-* crossover at ss_cold in the slow mode, where the loop gain flattens (5/0.35 gave 62.5).
-xnula d1a y za vdd sky130_fd_pr__pfet_01v8_lvt w=7 l=0.35 as=2.03 ad=2.03 ps=14.58 pd=14.58
-xnulb d1b y zb vdd sky130_fd_pr__pfet_01v8_lvt w=7 l=0.35 as=2.03 ad=2.03 ps=14.58 pd=14.58
+* stage in both modes. At 27 uA, 5.5/0.35 puts the zero above the second stage's pole,
+* which gave 72 degrees at ff_hot against 68 with 7/0.35 (schematic, no wiring). Wider
+* devices cost margin at ff_hot, and much narrower ones put the zero under the crossover
+* at ss_cold in the slow mode, where the loop gain flattens.
+xnula d1a y za vdd sky130_fd_pr__pfet_01v8_lvt w=5.5 l=0.35 as=1.595 ad=1.595 ps=11.58 pd=11.58
+xnulb d1b y zb vdd sky130_fd_pr__pfet_01v8_lvt w=5.5 l=0.35 as=1.595 ad=1.595 ps=11.58 pd=11.58
 * 450 fF, to keep the crossover under the pole that the 40/1 gate puts on d1
 xcca za outp sky130_fd_pr__cap_mim_m3_1 w=14.85 l=14.85
 xccb zb outn sky130_fd_pr__cap_mim_m3_1 w=14.85 l=14.85
@@ -75,6 +77,9 @@ xccb zb outn sky130_fd_pr__cap_mim_m3_1 w=14.85 l=14.85
 * leakage across d1 from cutting the slow mode's gain at ff_hot, as 0.35 did; a regular-Vt
 * device barely turned on at ss_cold.
 xgap d1a pgb d1b vdd sky130_fd_pr__pfet_01v8_lvt w=5.7 l=0.5 as=1.653 ad=1.653 ps=11.98 pd=11.98
+* Short za and zb too, because the nulling devices hold the Miller charge against xgap for
+* several ns at ss_cold; the next phase then started from the last residue's polarity.
+xgapz za pgb zb vdd sky130_fd_pr__pfet_01v8_lvt w=5.7 l=0.5 as=1.653 ad=1.653 ps=11.98 pd=11.98
 
 * Output CMFB, sensing capacitors
 * 50 fF each
