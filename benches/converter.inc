@@ -13,7 +13,7 @@ rrefn vrefn_src vrefn 50
 rcm vcm_src vcm 50
 
 * input levels through 100 ohm a side
-.include benches/levels.inc
+.include tests/cases/levels.inc
 bvinp vinp_src 0 v=0.9+v(level)/2
 bvinn vinn_src 0 v=0.9-v(level)/2
 rinp vinp_src vinp 100

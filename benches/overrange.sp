@@ -18,7 +18,7 @@ rcm vcm_src vcm 50
 
 * over-range levels through 100 ohm a side
 * The rest of the fixture must stay that of converter.inc, which includes the 32-level sweep.
-.include benches/overrange_levels.inc
+.include tests/cases/overrange_levels.inc
 bvinp vinp_src 0 v=0.9+v(level)/2
 bvinn vinn_src 0 v=0.9-v(level)/2
 rinp vinp_src vinp 100

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Write benches/levels.inc, the 32-level input sweep of the convert benches."""
+"""Write tests/cases/levels.inc, the 32-level input sweep of the convert benches."""
 
 import sys
 

@@ -1,5 +1,6 @@
 """Known-answer tests of the transfer measurements and the over-range bench"""
 
+import math
 import os
 import subprocess
 import sys
@@ -137,6 +138,131 @@ class LineFitTest(unittest.TestCase):
             transfer.line_fit(self.ideal()[:31])
 
 
+def staircase(volts, gain=1.0, offset=0.0, moved=None):
+    """Codes of a converter with the given gain and offset (LSB at 0 V), clipped."""
+    moved = moved or {}
+    codes = []
+    for level in volts:
+        code = math.floor(128 + gain * level / LSB + offset)
+        for transition, shift in moved.items():
+            ideal = (transition - 128 - offset) / gain
+            if code == transition - 1 and level / LSB >= ideal + shift:
+                code = transition
+            elif code == transition and level / LSB < ideal + shift:
+                code = transition - 1
+        codes.append(min(max(code, 0), 255))
+    return codes
+
+
+class RampTransitionTest(unittest.TestCase):
+    step = LSB / 32
+    volts = transfer.ramp(LSB / 32, 8 * LSB)
+
+    def fit(self, codes):
+        return transfer.transition_fit(transfer.ramp_transitions(self.volts, codes))
+
+    def test_ramp(self):
+        self.assertEqual(len(self.volts), 272 * 32)
+        self.assertAlmostEqual(self.volts[0], -0.6 - 8 * LSB + self.step / 2, places=12)
+        self.assertAlmostEqual(self.volts[1] - self.volts[0], self.step, places=12)
+        self.assertGreater(self.volts[-1], 0.6 + 7.9 * LSB)
+
+    def test_ideal_staircase(self):
+        transitions = transfer.ramp_transitions(self.volts, staircase(self.volts))
+        self.assertEqual(len(transitions), 255)
+        self.assertAlmostEqual(transitions[0] / LSB, -127, places=6)
+        self.assertAlmostEqual(transitions[127] / LSB, 0, places=6)
+        self.assertAlmostEqual(transitions[-1] / LSB, 127, places=6)
+        offset, gain, inl, dnl = transfer.transition_fit(transitions)
+        self.assertAlmostEqual(offset, 0, places=6)
+        self.assertAlmostEqual(gain, 0, places=6)
+        self.assertLess(max(abs(value) for value in inl), 1e-6)
+        self.assertLess(max(abs(value) for value in dnl), 1e-6)
+        self.assertEqual(len(dnl), 254)
+
+    def test_planted_gain_and_offset(self):
+        offset, gain, inl, dnl = self.fit(staircase(self.volts, gain=1.005, offset=1.25))
+        bounds = transfer.fit_resolution(self.step)
+        self.assertAlmostEqual(offset, 1.25, delta=bounds["offset"])
+        self.assertAlmostEqual(gain, 0.5, delta=bounds["gain"])
+        self.assertLess(max(abs(value) for value in inl), bounds["inl"])
+        self.assertLess(max(abs(value) for value in dnl), bounds["dnl"])
+
+    def test_signs_of_gain_and_offset(self):
+        offset, gain, _, _ = self.fit(staircase(self.volts, gain=0.99, offset=-2.5))
+        self.assertAlmostEqual(offset, -2.5, delta=0.02)
+        self.assertAlmostEqual(gain, -1.0, delta=0.02)
+
+    def test_late_and_early_transitions(self):
+        codes = staircase(self.volts, moved={200: 0.5, 60: -0.25})
+        offset, gain, inl, dnl = self.fit(codes)
+        self.assertAlmostEqual(offset, 0, delta=0.01)
+        self.assertAlmostEqual(inl[199], 0.5, delta=0.03)
+        self.assertAlmostEqual(inl[59], -0.25, delta=0.03)
+        self.assertAlmostEqual(dnl[198], 0.5, delta=0.04)
+        self.assertAlmostEqual(dnl[199], -0.5, delta=0.04)
+        self.assertAlmostEqual(dnl[58], -0.25, delta=0.04)
+        self.assertAlmostEqual(dnl[59], 0.25, delta=0.04)
+
+    def test_resolution(self):
+        bounds = transfer.fit_resolution(self.step)
+        self.assertAlmostEqual(bounds["transition"], 1 / 64)
+        self.assertAlmostEqual(bounds["gain"], 100 / 64 * 16256 / 1381760)
+        self.assertAlmostEqual(bounds["dnl"], 2 / 64 + 16256 / 1381760 / 64)
+        self.assertAlmostEqual(transfer.fit_resolution(2 * self.step)["gain"], 2 * bounds["gain"])
+        with self.assertRaises(MeasureError):
+            transfer.fit_resolution(0.0)
+
+    def test_missing_code_fails(self):
+        codes = [76 if code == 77 else code for code in staircase(self.volts)]
+        with self.assertRaises(MeasureError) as caught:
+            transfer.ramp_transitions(self.volts, codes)
+        self.assertIn("77", str(caught.exception))
+
+    def test_ramp_short_of_the_ends_fails(self):
+        volts = transfer.ramp(self.step, -2 * LSB)
+        with self.assertRaises(MeasureError):
+            transfer.ramp_transitions(volts, staircase(volts))
+
+    def test_falling_or_uneven_ramp_fails(self):
+        codes = staircase(self.volts)
+        volts = list(self.volts)
+        volts[100], volts[101] = volts[101], volts[100]
+        with self.assertRaises(MeasureError):
+            transfer.ramp_transitions(volts, codes)
+        with self.assertRaises(MeasureError):
+            transfer.ramp_transitions(self.volts[::-1], codes[::-1])
+        volts = list(self.volts)
+        volts[500] += self.step / 3
+        with self.assertRaises(MeasureError):
+            transfer.ramp_transitions(volts, codes)
+
+    def test_garbled_input_fails(self):
+        codes = staircase(self.volts)
+        for bad in (256, -1, 12.5, "12", None):
+            garbled = list(codes)
+            garbled[40] = bad
+            with self.assertRaises(MeasureError):
+                transfer.ramp_transitions(self.volts, garbled)
+        volts = list(self.volts)
+        volts[10] = float("nan")
+        with self.assertRaises(MeasureError):
+            transfer.ramp_transitions(volts, codes)
+        with self.assertRaises(MeasureError):
+            transfer.ramp_transitions(self.volts, codes[:-1])
+        with self.assertRaises(MeasureError):
+            transfer.ramp_transitions([], [])
+
+    def test_garbled_transitions_fail(self):
+        transitions = transfer.ramp_transitions(self.volts, staircase(self.volts))
+        with self.assertRaises(MeasureError):
+            transfer.transition_fit(transitions[:-1])
+        with self.assertRaises(MeasureError):
+            transfer.transition_fit(transitions[:100] + [float("inf")] + transitions[101:])
+        with self.assertRaises(MeasureError):
+            transfer.transition_fit(transitions[::-1])
+
+
 class OverRangeBenchTest(unittest.TestCase):
     def run_post(self, text):
         with tempfile.TemporaryDirectory() as folder:
@@ -185,11 +311,13 @@ class OverRangeBenchTest(unittest.TestCase):
         self.assertNotEqual(result.returncode, 0)
 
     def test_committed_levels_are_current(self):
-        result = subprocess.run([sys.executable, os.path.join(ROOT, "scripts", "overrange_levels.py")],
-                                capture_output=True, text=True, check=True)
-        with open(os.path.join(ROOT, "benches", "overrange_levels.inc")) as handle:
-            self.assertEqual(handle.read(), result.stdout,
-                             "rerun scripts/overrange_levels.py benches/overrange_levels.inc")
+        for script, case in (("overrange_levels.py", "overrange_levels.inc"), ("levels.py", "levels.inc")):
+            result = subprocess.run([sys.executable, os.path.join(ROOT, "scripts", script)],
+                                    capture_output=True, text=True, check=True)
+            with open(os.path.join(ROOT, "tests", "cases", case)) as handle:
+                text = handle.read()
+            self.assertEqual(text, result.stdout, f"rerun scripts/{script} tests/cases/{case}")
+            self.assertIn(f"written by scripts/{script}", text.splitlines()[0])
 
     def test_fixture_follows_the_converter(self):
         def fixture(path, start):

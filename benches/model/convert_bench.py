@@ -12,14 +12,19 @@ import characterise as ch  # noqa: E402
 import model_runs  # noqa: E402
 from levels import TAIL_FIT_LEVELS, WARM_FIT_LEVELS, level_volts  # noqa: E402
 from measure import MeasureError, code_errors, level_codes, parse_codes, valid_peak  # noqa: E402
+import transfer  # noqa: E402
 
 DECK = "benches/convert.sp"
 FIXTURE = "benches/converter.inc"
-LEVELS = "benches/levels.inc"
+LEVELS = "tests/cases/levels.inc"
 # name of the transistor run: its deck and ngspice log in the run's folder, which records read
 RUN = "convert"
 WARM = 8
 CLOCKS = WARM + 40
+
+# ramp of the fitted model, 32 samples a code, far enough past both ends for a few LSB of offset
+RAMP_STEP = transfer.LSB / 32
+RAMP_MARGIN = 8 * transfer.LSB
 
 
 def transistor_deck(corner):
@@ -97,7 +102,34 @@ def main():
     print(f"power_uw = {power:.4g}")
     print(f"code_error_lsb = {max(abs(error) for error in errors)}")
     print(f"model_diff_lsb = {worst}")
+
+    # gain, offset and linearity of the fitted model from its transitions on a slow ramp
+    volts = transfer.ramp(RAMP_STEP, RAMP_MARGIN)
+    ramp_codes = model_runs.run_model(corner.folder, "ramp", params, [(level, 0.0) for level in volts])
+    transitions = transfer.ramp_transitions(volts, ramp_codes)
+    offset, gain, inl, dnl = transfer.transition_fit(transitions)
+    write_transitions(os.path.join(corner.folder, "transitions.txt"), transitions, inl, dnl)
+    bounds = transfer.fit_resolution(RAMP_STEP)
+    print("transfer of the model fitted to this run, whose codes match the transistors' "
+          "within model_diff_lsb")
+    print("ramp of {:.4g} LSB a step: transitions within {:.3f} LSB, gain error within {:.3f}%, "
+          "offset within {:.3f} LSB, INL within {:.3f} LSB, DNL within {:.3f} LSB".format(
+              RAMP_STEP / transfer.LSB, bounds["transition"], bounds["gain"], bounds["offset"],
+              bounds["inl"], bounds["dnl"]))
+    print(f"gain_error_pct = {gain:.4f}")
+    print(f"offset_lsb = {offset:.4f}")
+    print(f"inl_fit_lsb = {max(abs(value) for value in inl):.4f}")
+    print(f"dnl_fit_lsb = {max(abs(value) for value in dnl):.4f}")
     return 0
+
+
+def write_transitions(path, transitions, inl, dnl):
+    with open(path, "w") as handle:
+        handle.write("# written by benches/model/convert_bench.py from the fitted model's ramp\n")
+        handle.write("# code, transition into it (V), INL and DNL after offset and gain (LSB)\n")
+        for code, (level, integral) in enumerate(zip(transitions, inl), start=1):
+            step = f"{dnl[code - 1]:.4f}" if code <= len(dnl) else "-"
+            handle.write(f"{code} {level:.7f} {integral:.4f} {step}\n")
 
 
 if __name__ == "__main__":
