@@ -11,7 +11,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 COSIM := build/cosim/correct.vvp
 RTL := rtl/teapipe_logic.sv rtl/teapipe_correct.sv
 
-.PHONY: all convert cosim levels ota-probe unit test signoff clean
+.PHONY: all convert cosim levels overrange-levels ota-probe unit test signoff clean
 
 all: convert
 
@@ -25,9 +25,12 @@ $(COSIM): benches/correct_cosim.sv $(RTL)
 	@mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ benches/correct_cosim.sv $(RTL)
 
-# regenerate the sweep levels
+# regenerate the sweep levels and the over-range levels
 levels:
-	$(PYTHON) scripts/levels.py benches/levels.inc
+	$(PYTHON) scripts/levels.py tests/cases/levels.inc
+
+overrange-levels:
+	$(PYTHON) scripts/overrange_levels.py tests/cases/overrange_levels.inc
 
 # regenerate the stability bench's probed amplifier copy after changing ota.spice
 ota-probe:
@@ -67,7 +70,7 @@ clean:
 # recorded runs outside CI, each writing its section of doc/records.md
 RECORD_JOBS ?= 3
 
-.PHONY: crossings overrange mismatch
+.PHONY: crossings overrange mismatch couplings tone
 
 crossings: $(COSIM) layout
 	$(PYTHON) scripts/records.py crossings --jobs $(RECORD_JOBS)
@@ -77,6 +80,14 @@ overrange: $(COSIM) layout
 
 mismatch: $(COSIM) layout
 	$(PYTHON) scripts/records.py mismatch --jobs $(RECORD_JOBS)
+
+# transistor tone against the model on the same instants, every corner in both modes
+tone: $(COSIM) layout
+	$(PYTHON) scripts/records.py tone --jobs $(RECORD_JOBS)
+
+# summing-side couplings of the extracted core, with groups moved to ground; two runs at a time
+couplings: $(COSIM) layout
+	$(PYTHON) scripts/couplings.py --jobs 2
 
 # self-checking testbench of the correction logic, with its reset test
 .PHONY: logic

@@ -4,6 +4,7 @@
 import argparse
 import datetime
 import json
+import math
 import os
 import re
 import subprocess
@@ -17,14 +18,20 @@ sys.path.insert(0, os.path.join(ROOT, "scripts"))
 sys.path.insert(0, os.path.join(ROOT, "benches", "model"))
 
 from measure import MeasureError, parse_codes, worst_code_error  # noqa: E402
-from transfer import level_errors, line_fit  # noqa: E402
+from transfer import LSB, fit_resolution, level_errors, line_fit  # noqa: E402
 import overrange_levels  # noqa: E402
 import convert_bench  # noqa: E402
+import model_runs  # noqa: E402
+import tone_bench  # noqa: E402
+from tone import fit_codes, parse_tone_lines  # noqa: E402
 
 BUILD = os.path.join("build", "records")
 PAGE = os.path.join("doc", "records.md")
-RECORDS = ("crossings", "overrange", "mismatch")
-TITLES = {"crossings": "Crossings", "overrange": "Over-range", "mismatch": "Mismatch"}
+RECORDS = ("crossings", "overrange", "mismatch", "tone")
+# sections of the page, the last one written by scripts/couplings.py
+SECTIONS = RECORDS + ("couplings",)
+TITLES = {"crossings": "Crossings", "overrange": "Over-range", "mismatch": "Mismatch", "tone": "Tone",
+          "couplings": "Couplings"}
 
 CROSSINGS_CONFIG = "records/crossings.toml"
 CROSSINGS = ["ff_hot_1v7", "ss_hot_passives_low", "ff_cold_passives_high", "ss_cold_1v9"]
@@ -35,7 +42,7 @@ CONVERT_CROSSINGS = {"ff_hot_1v7"}
 
 # rough CPU minutes of one run, to start the long ones first
 ESTIMATE = {"convert_slow": 40, "convert": 10, "overrange": 10, "residue": 2,
-            "stability": 1, "phases": 1}
+            "stability": 1, "phases": 1, "tone": 27, "model": 3}
 
 # ngspice's log of a command bench, which its script writes in the run's folder
 COMMAND_LOGS = {"convert": convert_bench.RUN + ".log"}
@@ -50,6 +57,10 @@ OVERRANGE_CONFIG = "records/overrange.toml"
 OVERRANGE_CORNERS = ["tt", "ss_cold"]
 MISMATCH_CONFIG = "records/mismatch.toml"
 MISMATCH_SAMPLES = 5
+# what a command bench printed, which signoff keeps beside its ngspice log
+COMMAND_OUTPUT = "command.log"
+FITTED_FIGURES = ("model_diff_lsb", "offset_lsb", "gain_error_pct", "inl_fit_lsb", "dnl_fit_lsb")
+RAMP_LINE = re.compile(r"^ramp of (\S+) LSB a step:", re.MULTILINE)
 
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 TABLE_HEADER = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
@@ -584,8 +595,26 @@ def mismatch_run(cores):
     return Run("mismatch", MISMATCH_CONFIG, "convert", "tt", samples=MISMATCH_SAMPLES, width=cores)
 
 
+def fitted_transfer(text):
+    """Figures of the convert bench's fitted model, and its ramp step in LSB, from its output."""
+    figures = parse_figures(text)
+    fitted = {}
+    for name in FITTED_FIGURES:
+        fitted[name] = shown_figure(figures, name)
+        if not math.isfinite(fitted[name]):
+            raise RecordError(f"the run log prints {name} = {figures[name]}")
+    steps = RAMP_LINE.findall(text)
+    if len(steps) != 1:
+        raise RecordError("the run log gives no single ramp step")
+    fitted["step"] = float(steps[0])
+    if not (math.isfinite(fitted["step"]) and fitted["step"] > 0):
+        raise RecordError(f"the run log gives a ramp of {steps[0]} LSB a step")
+    return fitted
+
+
 def mismatch_rows(run):
-    """Largest code error, offset and gain error of the nominal run and of each seed."""
+    """Largest code error, offset and gain error of the nominal run and of each seed, and the
+    figures of the model that the convert bench fitted to each."""
     rows = []
     samples = [("nominal devices", "none", "tt")]
     samples += [(f"seed {seed}", str(seed), f"tt_sample_{seed}")
@@ -594,10 +623,35 @@ def mismatch_rows(run):
         try:
             codes = parse_codes(read_text(run.deck_log(where)))
             offset, gain = line_fit(codes)
-            rows.append((name, seed, worst_code_error(codes), offset, gain, None))
+            fitted = fitted_transfer(read_text(run.path("spec", run.bench, where, COMMAND_OUTPUT)))
+            rows.append((name, seed, worst_code_error(codes), offset, gain, fitted, None))
         except (RecordError, MeasureError) as problem:
-            rows.append((name, seed, None, None, None, str(problem)))
+            rows.append((name, seed, None, None, None, None, str(problem)))
     return rows
+
+
+def fitted_paragraph(steps):
+    """How the fitted model's columns are made, and their resolution for each ramp step."""
+    margin = convert_bench.RAMP_MARGIN / LSB
+    lines = [
+        "Codes taken at code centres cannot show a gain error under about 0.42% (half an LSB at",
+        "119.5 LSB from mid-scale) or an INL under half an LSB. The last five columns therefore",
+        "come from the model that the convert bench fits to each run's own transistor codes, on",
+        "nine levels off the code centres in the same run. The bench runs that model without",
+        f"noise on a slow ramp from {margin:g} LSB below the range to {margin:g} LSB above it and",
+        "places each of the 255 code transitions to half a ramp step. A least-squares line of",
+        "transition level on code, against the ideal transition k at (k - 128) LSB, gives the",
+        "offset at 0 V and the gain error. INL (of each transition) and DNL (of codes 1 to 254)",
+        "are what remains after that offset and gain are removed. These figures are only as",
+        "good as the fit, and the Model column gives the largest difference between the fitted",
+        "model's codes and the transistors' codes on the 32 levels.",
+    ]
+    for step in steps:
+        bounds = fit_resolution(step * LSB)
+        lines.append(f"The ramp of {step:g} LSB a step resolves the gain error to "
+                     f"{bounds['gain']:.3f}%, the offset to {bounds['offset']:.3f} LSB, the INL to "
+                     f"{bounds['inl']:.3f} LSB and the DNL to {bounds['dnl']:.3f} LSB.")
+    return lines + [""]
 
 
 def mismatch_section(cores=3):
@@ -619,22 +673,193 @@ def mismatch_section(cores=3):
     ]
     if record is None:
         return "\n".join(lines), ["not run"]
+    rows = mismatch_rows(run)
     lines += [f"The runs simulated the {extracted_label(run)}.", ""]
-    lines += ["| Devices | Seed | Largest code error (LSB) | Offset (LSB) | Gain error (%) |",
-              "|---|---|---|---|---|"]
+    lines += fitted_paragraph(sorted({fitted["step"] for *_, fitted, problem in rows if not problem}))
+    lines += ["| Devices | Seed | Largest code error (LSB) | Offset (LSB) | Gain error (%) "
+              "| Model against transistors (LSB) | Offset, fitted model (LSB) "
+              "| Gain error, fitted model (%) | INL after offset and gain (LSB) "
+              "| DNL after offset and gain (LSB) |",
+              "|---|---|---|---|---|---|---|---|---|---|"]
     results = []
-    for name, seed, error, offset, gain, problem in mismatch_rows(run):
+    for name, seed, error, offset, gain, fitted, problem in rows:
         if problem:
-            lines.append(f"| {name} | {seed} | failed: {problem} | | |")
+            lines.append(f"| {name} | {seed} | failed: {problem} |" + " |" * 7)
             results.append("failed")
             last = last_line(run.console())
         else:
-            lines.append(f"| {name} | {seed} | {error} | {offset:+.2f} | {gain:+.2f} |")
+            lines.append(f"| {name} | {seed} | {error} | {offset:+.2f} | {gain:+.2f} "
+                         f"| {fitted['model_diff_lsb']:g} | {fitted['offset_lsb']:+.2f} "
+                         f"| {fitted['gain_error_pct']:+.3f} | {fitted['inl_fit_lsb']:.2f} "
+                         f"| {fitted['dnl_fit_lsb']:.2f} |")
             results.append("recorded")
     lines.append("")
     if "failed" in results:
         lines += [f"The last line of the run's console log: `{last}`", ""]
     return "\n".join(lines), results
+
+
+# Tone
+
+TONE_CONFIG = "records/tone.toml"
+TONE_CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold", "ff_hot"]
+TONE_ERRORS = [("instant", "sampling instant"), ("pins", "source to pins"),
+               ("sampling", "stage 1 sampling"), ("stage1", "stage 1 residue"),
+               ("stage2", "stage 2 residue"), ("stage3", "stage 3 residue")]
+TONE_PARTS = ("rms_lsb", "rest_lsb", "h3_lsb", "h5_lsb", "h7_lsb")
+
+
+def tone_runs():
+    """The transistor tone and the model bench, at every corner in both modes."""
+    runs = []
+    for corner in TONE_CORNERS:
+        for slow in (0, 1):
+            runs.append(Run("tone", TONE_CONFIG, "tone", corner, slow))
+            runs.append(Run("tone", TONE_CONFIG, "model", corner, slow))
+    return runs
+
+
+def tone_transistors(run):
+    """Samples of one transistor tone run, and its code fit and printed figures."""
+    record = run.stored()
+    if record["exit"] != 0:
+        raise RecordError(f"the tone run exited with {record['exit']}")
+    text = read_text(run.path("spec", run.bench, run.where, COMMAND_OUTPUT))
+    samples = parse_tone_lines(text)
+    if len(samples) != tone_bench.POINTS:
+        raise RecordError(f"{len(samples)} tone samples, not {tone_bench.POINTS}")
+    printed = parse_figures(text)
+    figures = {"transistors": fit_codes([sample["code"] for sample in samples], tone_bench.TONE_BIN),
+               "quantiser": shown_figure(printed, "quantiser_sinad_db"),
+               "beyond": int(shown_figure(printed, "beyond_redundancy")),
+               "errors": {name: [shown_figure(printed, f"error_{name}_{part}") for part in TONE_PARTS]
+                          for name, _ in TONE_ERRORS}}
+    return samples, figures
+
+
+def tone_model(tone_run, model_run, samples, runner):
+    """The model with the model bench's noiseless parameters, on the tone's own instants."""
+    folder = model_run.path("spec", model_run.bench, model_run.where)
+    # the model bench prints its DNL last, so a bench that stopped early has none
+    shown_figure(parse_figures(read_text(os.path.join(folder, COMMAND_OUTPUT))), "dnl_lsb")
+    params = os.path.join(folder, "model_quiet.params")
+    if not os.path.isfile(params):
+        raise RecordError(f"{model_run.label} left no model_quiet.params")
+    work = tone_run.path("model")
+    os.makedirs(work, exist_ok=True)
+    codes = runner(work, "tone", params, [(sample["source"], sample["slope"]) for sample in samples])
+    return fit_codes(codes, tone_bench.TONE_BIN)
+
+
+def tone_outcome(tone_run, model_run, runner=model_runs.run_model):
+    """Figures of the transistor tone and of the model on its instants, or why there are none."""
+    outcome = {"records": [tone_run.stored(), model_run.stored()], "lines": [], "netlist": "",
+               "transistors": None, "model": None}
+    if outcome["records"][0] is None:
+        outcome["result"] = "not run"
+        return outcome
+    try:
+        outcome["netlist"] = extracted_label(tone_run)
+        samples, figures = tone_transistors(tone_run)
+        outcome.update(figures)
+    except (RecordError, MeasureError) as problem:
+        outcome.update(result="failed", lines=[str(problem), last_line(tone_run.console())])
+        return outcome
+    if outcome["records"][1] is None:
+        outcome.update(result="not run", lines=[f"the {model_run.label} has not run"])
+        return outcome
+    try:
+        outcome["model"] = tone_model(tone_run, model_run, samples, runner)
+    except (RecordError, MeasureError) as problem:
+        outcome.update(result="failed", lines=[f"{model_run.label}: {problem}", last_line(model_run.console())])
+        return outcome
+    outcome["result"] = "recorded"
+    return outcome
+
+
+def tone_row(run, outcome):
+    records = [record for record in outcome["records"] if record]
+    minutes = " + ".join(f"{cpu_minutes(record):.1f}" for record in records)
+    cells = [""] * 9
+    transistors, model = outcome["transistors"], outcome["model"]
+    if transistors:
+        shares = transistors.harmonics()
+        cells[0] = f"{transistors.sinad_db():.2f}"
+        cells[3] = f"{outcome['quantiser']:.2f}"
+        cells[4:7] = [f"{shares[harmonic][1]:.2f}" for harmonic in (3, 5, 7)]
+        cells[8] = str(outcome["beyond"])
+    if model:
+        cells[1] = f"{model.sinad_db():.2f}"
+        cells[2] = f"{transistors.sinad_db() - model.sinad_db():+.2f}"
+        cells[7] = f"{model.harmonics()[3][1]:.2f}"
+    return (f"| {run.corner} | {run.slow} | {outcome['netlist']} | " + " | ".join(cells)
+            + f" | {outcome['result']} | {minutes} |")
+
+
+def tone_section(runner=model_runs.run_model):
+    runs = tone_runs()
+    outcomes = []
+    for tone_run, model_run in zip(runs[0::2], runs[1::2]):
+        print(f"reading {tone_run.label} and the model on its instants", flush=True)
+        outcomes.append((tone_run, tone_outcome(tone_run, model_run, runner)))
+    lines = [
+        "## Tone",
+        "",
+        "The tone bench converts a coherent tone of 64 points at 31/64 of fs, 0.595 V differential",
+        "peak, through the whole converter on transistors without noise, at ngspice's default",
+        "reltol and in the mode that the run sets (design review R25). The transistor figures come",
+        "from the whole converter with the extracted core and schematic pairs and comparators.",
+        "SINAD is the power of a sine fitted to the 64 codes at the known frequency over the power",
+        "of what the fit leaves. The 3rd, 5th and 7th columns give the share of that residual power",
+        "in each harmonic, folded into the first Nyquist zone (bins 29, 27 and 25). The model runs",
+        "with the noiseless parameters that the model bench fitted at the same corner and mode, on",
+        "the tone's own sampling instants (the source's value and slope at each fall of p1a). The",
+        "ideal quantiser of the source on the same instants is given because, with 64 points, the",
+        "quantiser alone varies by several dB with the sampling phase. Beyond redundancy counts the",
+        "samples in which a stage's decision left its residue outside +-Vref, which the correction",
+        "cannot undo. The design review asks for a SINAD of at least 47.5 dB on transistors and the",
+        "model within 1 dB of it.",
+        "",
+        made_by("tone", [record for _, outcome in outcomes for record in outcome["records"]]),
+        "",
+        "| Corner | slow | Netlist | Transistors (dB) | Model (dB) | Difference (dB) | Quantiser (dB) "
+        "| 3rd | 5th | 7th | Model 3rd | Beyond redundancy | Result | CPU-min |",
+        "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|",
+    ]
+    lines += [tone_row(run, outcome) for run, outcome in outcomes]
+    lines += ["", "CPU time is given for the tone run and then the model bench run.", ""]
+    for run, outcome in outcomes:
+        if outcome["lines"]:
+            lines.append(f"- {run.corner}, slow={run.slow}, {outcome['result']}:")
+            lines += [f"  `{line}`" for line in outcome["lines"]]
+    if any(outcome["lines"] for _, outcome in outcomes):
+        lines.append("")
+
+    # each stage's error, where the transistor run gave them
+    measured = [(run, outcome) for run, outcome in outcomes if outcome["transistors"]]
+    if measured:
+        lines += [
+            "### Stage errors",
+            "",
+            "Each error is referred to the input in LSB. The sampling instant is the source at the",
+            "measured fall of p1a against the source on a regular clock, and the source is compared",
+            "with the pins at that instant. Stage 1 sampling compares the mean voltage across stage",
+            "1's Cs and Cf, read where p1a has fallen to 90% of the supply, with the pins. The run",
+            "steps at most 1 ns at 4 MS/s and 4 ns at 0.5 MS/s. The residues of stages",
+            "1 to 3, read at the end of their amplify phases, are compared with 2 Vin - D Vref of",
+            "each stage's own input (Vref = 0.6 V) and divided by 2, 4 and 8. The rms after the sine",
+            "fit leaves out the gain and delay at the tone's frequency, and the harmonic columns give",
+            "the rms of each folded harmonic of the error.",
+            "",
+            "| Corner | slow | Error | rms (LSB) | After the sine fit (LSB) | 3rd (LSB) | 5th (LSB) | 7th (LSB) |",
+            "|---|---|---|---|---|---|---|---|",
+        ]
+        for run, outcome in measured:
+            for name, label in TONE_ERRORS:
+                values = " | ".join(f"{value:.3f}" for value in outcome["errors"][name])
+                lines.append(f"| {run.corner} | {run.slow} | {label} | {values} |")
+        lines.append("")
+    return "\n".join(lines), [outcome["result"] for _, outcome in outcomes]
 
 
 # Page
@@ -643,12 +868,15 @@ def page_header():
     return "\n".join([
         "# Recorded runs",
         "",
-        "Written by scripts/records.py from the runs of `make crossings`, `make overrange` and",
-        "`make mismatch`. Each target rewrites its own section, so do not edit this page by hand.",
+        "Written by scripts/records.py from the runs of `make crossings`, `make overrange`,",
+        "`make mismatch` and `make tone`, and by scripts/couplings.py from those of",
+        "`make couplings`. Each target rewrites its own section, so do not edit this page by",
+        "hand.",
         "",
         "These records hold the runs that CI does not make: the crossings of the process, supply",
-        "and temperature ranges, the recovery from an over-range input, and the mismatch of the",
-        "whole converter. Failures are recorded as they came out. Every figure comes from the",
+        "and temperature ranges, the recovery from an over-range input, the mismatch of the",
+        "whole converter, and a tone through the whole converter against the model on the same",
+        "instants. Failures are recorded as they came out. Every figure comes from the",
         "schematic netlists, except amplifier 1 with stages 1 and 2, which is the extracted core",
         "(the drawn core, C-only extraction) wherever a bench instantiates it. The Netlist column",
         "of the tables names the cells that each run took from the extraction. Note that the",
@@ -669,7 +897,7 @@ def page_header():
 def place_section(text, record, section):
     """The page with one record's section replaced, or added in its place."""
     blocks = {}
-    for name in RECORDS:
+    for name in SECTIONS:
         start, end = MARK.format(name), END_MARK.format(name)
         if start in text and end in text:
             blocks[name] = text[text.index(start) + len(start):text.index(end)].strip("\n")
@@ -677,7 +905,7 @@ def place_section(text, record, section):
             blocks[name] = f"## {TITLES[name]}\n\nNot run yet."
     blocks[record] = section.strip("\n")
     parts = [page_header()]
-    for name in RECORDS:
+    for name in SECTIONS:
         parts.append(f"{MARK.format(name)}\n{blocks[name]}\n{END_MARK.format(name)}\n")
     return "\n".join(parts)
 
@@ -710,6 +938,8 @@ def main():
             runs = crossing_runs()
         elif arguments.record == "overrange":
             runs = overrange_runs()
+        elif arguments.record == "tone":
+            runs = tone_runs()
         else:
             runs = [mismatch_run(arguments.jobs)]
         if not arguments.table:
@@ -718,6 +948,8 @@ def main():
             section, results = crossings_section()
         elif arguments.record == "overrange":
             section, results = overrange_section()
+        elif arguments.record == "tone":
+            section, results = tone_section()
         else:
             section, results = mismatch_section(arguments.jobs)
         write_section(arguments.page, arguments.record, section)

@@ -28,6 +28,14 @@ def code_log(codes):
     return "\n".join(f"sample {k} code {c:.6f}" for k, c in enumerate(codes)) + "\n"
 
 
+def bench_output(offset="+0.0500", gain="0.8710", inl="0.2100", dnl="0.1200", step="0.03125", diff="1"):
+    lines = ["running convert at tt", f"model_diff_lsb = {diff}",
+             "transfer of the model fitted to this run, whose codes match the transistors' within model_diff_lsb",
+             f"ramp of {step} LSB a step: transitions within 0.016 LSB, gain error within 0.018%",
+             f"gain_error_pct = {gain}", f"offset_lsb = {offset}", f"inl_fit_lsb = {inl}", f"dnl_fit_lsb = {dnl}"]
+    return "\n".join(line for line in lines if "None" not in line) + "\n"
+
+
 class TableTest(unittest.TestCase):
     def test_rows_read(self):
         rows = records.parse_table(HEADER + table_line(RESIDUE_ABOUT, "2.514", "missed on the schematic"))
@@ -77,6 +85,17 @@ class FigureTest(unittest.TestCase):
         self.assertEqual(records.row_line(console, "residue_error"),
                          "row residue_error, missed on the schematic: 2.514 LSB")
         self.assertIsNone(records.row_line(console, "pm_stage1"))
+
+    def test_fitted_transfer(self):
+        fitted = records.fitted_transfer(bench_output(offset="-2.6000", gain="0.5500", dnl="0.1500"))
+        self.assertEqual(fitted, {"model_diff_lsb": 1.0, "offset_lsb": -2.6, "gain_error_pct": 0.55,
+                                  "inl_fit_lsb": 0.21, "dnl_fit_lsb": 0.15, "step": 0.03125})
+
+    def test_fitted_transfer_with_a_bad_ramp_line_fails(self):
+        twice = bench_output() + "ramp of 0.0625 LSB a step: transitions within 0.031 LSB\n"
+        for text in (twice, bench_output(step="0"), bench_output(step="-0.03125"), bench_output(step=None)):
+            with self.assertRaises(records.RecordError):
+                records.fitted_transfer(text)
 
 
 class JudgeTest(unittest.TestCase):
@@ -234,20 +253,59 @@ class FolderTest(unittest.TestCase):
             os.makedirs(os.path.dirname(run.deck_log(where)))
             with open(run.deck_log(where), "w") as handle:
                 handle.write(code_log(codes))
+            with open(run.path("spec", "convert", where, "command.log"), "w") as handle:
+                handle.write(bench_output(offset="-2.6000", gain="0.5500", inl="0.3100") if where == "tt_sample_1"
+                             else bench_output())
         rows = records.mismatch_rows(run)
         self.assertEqual([row[0] for row in rows][:2], ["nominal devices", "seed 1"])
+        self.assertEqual(rows[1][5]["offset_lsb"], -2.6)
+        self.assertEqual(rows[1][5]["gain_error_pct"], 0.55)
+        self.assertEqual(rows[0][5]["step"], 0.03125)
         self.assertEqual(rows[0][2:5], (0, 0.0, 0.0))
         self.assertEqual(rows[1][2], 1)
         self.assertAlmostEqual(rows[1][3], 1.0)
         self.assertEqual(rows[4][2], 3)
         self.assertLess(rows[4][3], 0)
         self.assertIsNone(rows[5][2])
-        self.assertIn("cannot read", rows[5][5])
+        self.assertIn("cannot read", rows[5][6])
         section, results = records.mismatch_section(3)
         self.assertEqual(results, ["recorded"] * 5 + ["failed"])
-        self.assertIn("| seed 1 | 1 | 1 | +1.00 | +0.00 |", section)
+        self.assertIn("| seed 1 | 1 | 1 | +1.00 | +0.00 | 1 | -2.60 | +0.550 | 0.31 | 0.12 |", section)
+        self.assertIn("| nominal devices | none | 0 | +0.00 | +0.00 | 1 | +0.05 | +0.871 | 0.21 | 0.12 |", section)
+        self.assertIn("| seed 5 | 5 | failed: cannot read", section)
+        self.assertEqual(section.count("| seed 5 |"), 1)
+        self.assertTrue([line for line in section.splitlines() if line.startswith("| seed 5 |")][0]
+                        .endswith("|" + " |" * 7))
+        self.assertIn("The ramp of 0.03125 LSB a step resolves the gain error to 0.018%, the offset to "
+                      "0.016 LSB, the INL to 0.055 LSB and the DNL to 0.031 LSB.", section)
+        self.assertIn("from 8 LSB below the range to 8 LSB above it", section)
         self.assertIn("The runs simulated the extracted core.", section)
         self.assertIn("`(empty log)`", section)
+
+    def test_mismatch_seed_without_fitted_figures_fails(self):
+        run = records.mismatch_run(3)
+        self.make(run, exit=1)
+        ideal = [transfer.ideal_code(level) for level in transfer.sweep_volts()]
+        outputs = {"tt": bench_output(), "tt_sample_1": bench_output(gain=None),
+                   "tt_sample_2": bench_output(inl="nan"), "tt_sample_3": bench_output(dnl="0.1x"),
+                   "tt_sample_4": bench_output(step=None)}
+        for where in ["tt"] + [f"tt_sample_{seed}" for seed in range(1, records.MISMATCH_SAMPLES + 1)]:
+            os.makedirs(os.path.dirname(run.deck_log(where)))
+            with open(run.deck_log(where), "w") as handle:
+                handle.write(code_log(ideal))
+            if where in outputs:
+                with open(run.path("spec", "convert", where, "command.log"), "w") as handle:
+                    handle.write(outputs[where])
+        rows = records.mismatch_rows(run)
+        self.assertIsNone(rows[0][6])
+        self.assertIn("prints no gain_error_pct", rows[1][6])
+        self.assertIn("inl_fit_lsb", rows[2][6])
+        self.assertIn("not a number", rows[3][6])
+        self.assertIn("ramp step", rows[4][6])
+        self.assertIn("cannot read", rows[5][6])
+        self.assertIn("command.log", rows[5][6])
+        _, results = records.mismatch_section(3)
+        self.assertEqual(results, ["recorded"] + ["failed"] * 5)
 
     def test_made_by(self):
         run = self.residue()
@@ -339,6 +397,143 @@ class CrossingTest(unittest.TestCase):
         names = records.row_names(records.CROSSINGS_CONFIG)
         self.assertIn("residue_error", names.values())
         self.assertIn("switch_ronc", names.values())
+
+
+def tone_log(third=0.0, points=64, beyond=2):
+    """Output of the tone bench for the ideal quantiser, with a third harmonic of `third` V."""
+    import math
+    frequency = 31 / 64 * 4e6
+    lines = []
+    for n in range(points):
+        t = (n + 4) * 250e-9 + 4e-9
+        phase = 2 * math.pi * frequency * t
+        source, slope = 0.595 * math.sin(phase), 0.595 * 2 * math.pi * frequency * math.cos(phase)
+        code = transfer.ideal_code(source + third * math.sin(3 * phase))
+        lines.append(f"tone {n} edge={n + 3} t={t:.9e} source={source:.6f} slope={slope:.6e} "
+                     f"pin={source:.6f} code={code}")
+    for name, _ in records.TONE_ERRORS:
+        for index, part in enumerate(records.TONE_PARTS):
+            lines.append(f"error_{name}_{part} = {0.1 * (index + 1):.4f}")
+    lines.append(f"beyond_redundancy = {beyond}")
+    lines.append("quantiser_sinad_db = 49.100")
+    return "\n".join(lines) + "\n"
+
+
+class ToneRecordTest(unittest.TestCase):
+    """The tone record on made-up run folders, with the model replaced by a stand-in."""
+
+    def setUp(self):
+        self.temporary = tempfile.TemporaryDirectory()
+        self.root = records.ROOT
+        records.ROOT = self.temporary.name
+        self.tone, self.model = records.tone_runs()[:2]
+        self.calls = []
+
+    def tearDown(self):
+        records.ROOT = self.root
+        self.temporary.cleanup()
+
+    def make(self, run, output, exit=0, files=()):
+        folder = run.path("spec", run.bench, run.where)
+        os.makedirs(folder)
+        os.makedirs(run.path("netlists"))
+        open(run.path("netlists", "core.spice"), "w").close()
+        with open(os.path.join(folder, records.COMMAND_OUTPUT), "w") as handle:
+            handle.write(output)
+        for name in files:
+            open(os.path.join(folder, name), "w").close()
+        with open(os.path.join(records.ROOT, run.folder + ".log"), "w") as handle:
+            handle.write("tone tt slow=0.0: sinad_db=47\n")
+        record = {"command": "signoff sim", "date": "2026-01-02 03:04", "exit": exit, "user_s": 2700.0,
+                  "system_s": 6.0, "wall_s": 2800.0, "commit": "abc1234", "changes": []}
+        with open(os.path.join(records.ROOT, run.folder + ".json"), "w") as handle:
+            json.dump(record, handle)
+
+    def ideal_model(self, folder, name, params, samples):
+        self.calls.append((folder, params, samples))
+        return [transfer.ideal_code(level) for level, _ in samples]
+
+    def test_runs(self):
+        runs = records.tone_runs()
+        self.assertEqual(len(runs), 20)
+        self.assertEqual({run.corner for run in runs}, {"tt", "ss_hot", "ss_cold", "ff_cold", "ff_hot"})
+        self.assertEqual(len({run.folder for run in runs}), 20)
+        self.assertEqual((self.tone.bench, self.model.bench, self.tone.slow, self.model.slow),
+                         ("tone", "model", 0, 0))
+        self.assertIn("slow=1", runs[2].command(3))
+        self.assertTrue(self.tone.path("spec", "tone", self.tone.where).endswith("tt_slow_0.0"))
+
+    def test_transistors_worse_than_the_model(self):
+        print("tone record: a planted third harmonic on transistors, the ideal quantiser as model")
+        self.make(self.tone, tone_log(third=2 * transfer.LSB))
+        self.make(self.model, "dnl_lsb = 0.1\n", files=["model_quiet.params"])
+        outcome = records.tone_outcome(self.tone, self.model, self.ideal_model)
+        self.assertEqual(outcome["result"], "recorded")
+        transistors, model = outcome["transistors"].sinad_db(), outcome["model"].sinad_db()
+        self.assertLess(transistors, model - 3)
+        self.assertGreater(outcome["transistors"].harmonics()[3][1], 0.5)
+        self.assertEqual(outcome["errors"]["stage1"], [0.1, 0.2, 0.3, 0.4, 0.5])
+
+        # the model gets the source and its slope at each instant, and the quiet parameters
+        folder, params, samples = self.calls[0]
+        self.assertTrue(params.endswith(os.path.join("tt_slow_0.0", "model_quiet.params")))
+        self.assertEqual(len(samples), 64)
+        self.assertGreater(abs(samples[0][1]), 1e6)
+        row = records.tone_row(self.tone, outcome)
+        self.assertIn(f"| {transistors:.2f} | {model:.2f} | {transistors - model:+.2f} | 49.10 |", row)
+        self.assertTrue(row.startswith("| tt | 0 | extracted core |"))
+        self.assertTrue(row.endswith("| 2 | recorded | 45.1 + 45.1 |"))
+
+    def test_model_better_than_transistors_gives_a_positive_difference(self):
+        self.make(self.tone, tone_log())
+        self.make(self.model, "dnl_lsb = 0.1\n", files=["model_quiet.params"])
+
+        def distorted_model(folder, name, params, samples):
+            return [transfer.ideal_code(level + 2 * transfer.LSB * (level / 0.595) ** 3) for level, _ in samples]
+
+        outcome = records.tone_outcome(self.tone, self.model, distorted_model)
+        self.assertGreater(outcome["transistors"].sinad_db(), outcome["model"].sinad_db())
+        self.assertIn("| +", records.tone_row(self.tone, outcome))
+
+    def test_failures(self):
+        print("tone record: failed, short and missing runs")
+        cases = [
+            (tone_log(), 1, "dnl_lsb = 0.1\n", ["model_quiet.params"], "failed", "exited with 1"),
+            (tone_log(points=32), 0, "dnl_lsb = 0.1\n", ["model_quiet.params"], "failed", "32 tone samples"),
+            (tone_log().replace("error_stage2_h5_lsb", "other"), 0, "dnl_lsb = 0.1\n",
+             ["model_quiet.params"], "failed", "error_stage2_h5_lsb"),
+            (tone_log().replace("beyond_redundancy", "beyond"), 0, "dnl_lsb = 0.1\n",
+             ["model_quiet.params"], "failed", "beyond_redundancy"),
+            (tone_log().replace("tone 7 ", "tone 7 garbled "), 0, "dnl_lsb = 0.1\n",
+             ["model_quiet.params"], "failed", "unreadable value"),
+            (tone_log(), 0, "dnl_lsb = 0.1\n", [], "failed", "left no model_quiet.params"),
+            (tone_log(), 0, "sndr_db = 48\n", ["model_quiet.params"], "failed", "prints no dnl_lsb"),
+        ]
+        for output, exit, model_output, files, result, words in cases:
+            with self.subTest(words=words):
+                self.tearDown()
+                self.setUp()
+                self.make(self.tone, output, exit)
+                self.make(self.model, model_output, files=files)
+                outcome = records.tone_outcome(self.tone, self.model, self.ideal_model)
+                self.assertEqual(outcome["result"], result)
+                self.assertTrue(any(words in line for line in outcome["lines"]), outcome["lines"])
+
+    def test_model_not_run(self):
+        self.make(self.tone, tone_log())
+        outcome = records.tone_outcome(self.tone, self.model, self.ideal_model)
+        self.assertEqual(outcome["result"], "not run")
+        self.assertIsNotNone(outcome["transistors"])
+        self.assertEqual(self.calls, [])
+
+    def test_section(self):
+        self.make(self.tone, tone_log())
+        self.make(self.model, "dnl_lsb = 0.1\n", files=["model_quiet.params"])
+        section, results = records.tone_section(self.ideal_model)
+        self.assertEqual(results, ["recorded"] + ["not run"] * 9)
+        self.assertIn("| ss_cold | 1 |  |", section)
+        self.assertIn("| tt | 0 | stage 2 residue | 0.100 | 0.200 | 0.300 | 0.400 | 0.500 |", section)
+        self.assertIn("`make tone` on 2026-01-02 at commit abc1234", section)
 
 
 if __name__ == "__main__":
