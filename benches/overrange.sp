@@ -1,5 +1,6 @@
-Over-range recovery at 4 MS/s
-.param tclk=250n warm=8 slow=0
+Over-range recovery at either rate
+* 4 MS/s or 0.5 MS/s as signoff sets slow
+.param tclk={250n+1750n*slow} warm=8
 
 * analog top
 .include benches/analog_top.inc
@@ -51,12 +52,13 @@ bcode code 0 v=v(c0)+2*v(c1)+4*v(c2)+8*v(c3)+16*v(c4)+32*v(c5)+64*v(c6)+128*v(c7
 
 .csparam tclk={tclk}
 .csparam warm={warm}
+.csparam step={1n+3n*slow}
 .save v(code)
 
 .control
 set num_threads=1
 let tstop = (warm+37)*tclk
-tran 1n $&tstop
+tran $&step $&tstop
 
 * code of each level, read a clock after it is registered
 let k = 0

@@ -18,6 +18,7 @@ module teapipe_model (
   // parameters
   real vref, clip;
   real gain[1:STAGES], ratio[1:STAGES], reference[1:STAGES], offset[1:STAGES], compression[1:STAGES];
+  real carry[1:STAGES];
   real thresh_hi[1:STAGES], thresh_lo[1:STAGES], noise[1:STAGES];
   real flash_low, flash_mid, flash_high, memory;
   real delay0, delay1, delay2;
@@ -38,6 +39,7 @@ module teapipe_model (
       reference[k] = vref;
       offset[k] = 0.0;
       compression[k] = 0.0;
+      carry[k] = 0.0;
       thresh_hi[k] = vref / 4;
       thresh_lo[k] = -vref / 4;
       noise[k] = 0.0;
@@ -67,6 +69,7 @@ module teapipe_model (
       if (name == $sformatf("reference_%0d", k)) begin reference[k] = value; return; end
       if (name == $sformatf("offset_%0d", k)) begin offset[k] = value; return; end
       if (name == $sformatf("compression_%0d", k)) begin compression[k] = value; return; end
+      if (name == $sformatf("carry_%0d", k)) begin carry[k] = value; return; end
       if (name == $sformatf("thresh_hi_%0d", k)) begin thresh_hi[k] = value; return; end
       if (name == $sformatf("thresh_lo_%0d", k)) begin thresh_lo[k] = value; return; end
       if (name == $sformatf("noise_%0d", k)) begin noise[k] = value; return; end
@@ -132,13 +135,15 @@ module teapipe_model (
     return high ? 1 : low ? 0 : -1;
   endfunction
 
-  // residue = g ((1 + Cs/Cf) Vin - (Cs/Cf) D Vref) + offset + compression u^3, held inside the
-  // output swing; g holds finite loop gain and incomplete settling, u is the ideal residue
+  // residue = g ((1 + Cs/Cf) Vin - (Cs/Cf) D Vref) + offset + compression u^3 + carry w, held
+  // inside the output swing; g holds finite loop gain and incomplete settling, u is the ideal
+  // residue, and w is what the shared amplifier held at the end of its previous phase, the
+  // residue of the other stage on it
   function automatic real amplify(input integer k, input real level, input integer d);
     real value, ideal;
     ideal = 2.0 * level - d * vref;
     value = gain[k] * ((1.0 + ratio[k]) * level - ratio[k] * d * reference[k]) + offset[k]
-          + compression[k] * ideal * ideal * ideal;
+          + compression[k] * ideal * ideal * ideal + carry[k] * residue[k % 2 ? k + 1 : k - 1];
     if (value > clip) value = clip;
     if (value < -clip) value = -clip;
     return value;

@@ -54,7 +54,7 @@ SHOWN = {"offset": [("offset_mv", "mV"), ("delay_ns", "ns")]}
 TYPICAL_ONLY = {"power_fast", "power_slow"}
 
 OVERRANGE_CONFIG = "records/overrange.toml"
-OVERRANGE_CORNERS = ["tt", "ss_cold"]
+OVERRANGE_CORNERS = ["tt", "ss_cold", "ff_hot"]
 MISMATCH_CONFIG = "records/mismatch.toml"
 MISMATCH_SAMPLES = 5
 # what a command bench printed, which signoff keeps beside its ngspice log
@@ -495,7 +495,14 @@ def crossings_section():
 # Over-range
 
 def overrange_runs():
-    return [Run("overrange", OVERRANGE_CONFIG, "overrange", corner) for corner in OVERRANGE_CORNERS]
+    return [Run("overrange", OVERRANGE_CONFIG, "overrange", corner, slow)
+            for corner in OVERRANGE_CORNERS for slow in (0, 1)]
+
+
+def mode_label(run):
+    """Corner and rate of a run, for a table heading."""
+    rate = {0: "4 MS/s", 1: "0.5 MS/s"}[run.slow]
+    return f"{run.corner}, {rate}"
 
 
 def overrange_outcome(run, names, volts):
@@ -530,7 +537,7 @@ def overrange_outcome(run, names, volts):
 def follower_table(columns):
     """Largest error of each kind of follower, at each corner."""
     kinds = [kind for _, kind in overrange_levels.levels()]
-    lines = ["| Follower | " + " | ".join(f"Largest error at {run.corner} (LSB)" for run, _ in columns)
+    lines = ["| Follower | " + " | ".join(f"Largest error at {mode_label(run)} (LSB)" for run, _ in columns)
              + " |", "|---|" + "---|" * len(columns)]
     for kind, _ in overrange_levels.FOLLOWERS:
         worst = [max(abs(errors[k][2]) for k in range(len(kinds)) if kinds[k] == kind)
@@ -547,7 +554,7 @@ def overrange_section():
         "## Over-range",
         "",
         "The over-range bench converts +-0.65 V and +-0.7 V differential levels, each followed",
-        "by an in-range level, at 4 MS/s with nominal devices (design review R8). The followers",
+        "by an in-range level, at both rates with nominal devices (design review R8). The followers",
         "are mid-scale, a level just past either stage 1 threshold, and a level near the far end",
         "of the range. A correct converter clips an over-range level to code 0 or 255 and",
         "converts the level after it within 1 LSB. The ideal code is floor((Vin + 0.6 V) / LSB)",
@@ -556,19 +563,19 @@ def overrange_section():
         "",
         made_by("overrange", [outcome["record"] for _, outcome in outcomes]),
         "",
-        "| Corner | Netlist | Figures | Result | CPU-min |",
+        "| Corner and rate | Netlist | Figures | Result | CPU-min |",
         "|---|---|---|---|---|",
     ]
     for run, outcome in outcomes:
         record = outcome["record"]
         minutes = f"{cpu_minutes(record):.1f}" if record else ""
         netlist = extracted_label(run) if record else ""
-        lines.append(f"| {run.corner} | {netlist} | {'; '.join(outcome['figures'])} | "
+        lines.append(f"| {mode_label(run)} | {netlist} | {'; '.join(outcome['figures'])} | "
                      f"{outcome['result']} | {minutes} |")
     lines.append("")
     for run, outcome in outcomes:
         if outcome["lines"]:
-            lines.append(f"- {run.corner}, {outcome['result']}:")
+            lines.append(f"- {mode_label(run)}, {outcome['result']}:")
             lines += [f"  `{line}`" for line in outcome["lines"]]
     lines.append("")
 
@@ -576,7 +583,7 @@ def overrange_section():
     columns = [(run, outcome["errors"]) for run, outcome in outcomes if outcome["errors"]]
     if columns:
         lines += follower_table(columns)
-        header = "| Level | Vin (V) | Ideal | " + " | ".join(f"Code at {run.corner}" for run, _ in columns)
+        header = "| Level | Vin (V) | Ideal | " + " | ".join(f"Code at {mode_label(run)}" for run, _ in columns)
         lines += [header + " |", "|---|---|---|" + "---|" * len(columns)]
         for index, level in enumerate(volts):
             ideal = columns[0][1][index][1]

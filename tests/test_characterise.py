@@ -64,6 +64,20 @@ class FitTest(unittest.TestCase):
         with self.assertRaises(MeasureError):
             ch.fit_stage(points[:2], 1.0, compression=False)
 
+    def test_recovers_a_carry_of_either_sign(self):
+        import math
+        for carry in (0.004, -0.0015):
+            points, carries = [], []
+            for k in range(16):
+                level = 0.55 * math.sin(2 * math.pi * 7 / 16 * k + 0.3)
+                previous = 0.5 * math.cos(2 * math.pi * 5 / 16 * k)
+                points.append((level, decide(level), residue(level, decide(level)) + carry * previous, k))
+                carries.append(previous)
+            fitted = ch.fit_stage(points, 1.0, carries=carries)
+            self.assertAlmostEqual(fitted["carry"], carry, places=6)
+            self.assertAlmostEqual(fitted["gain"], 0.99, places=6)
+        self.assertEqual(ch.fit_stage(points, 1.0)["carry"], 0.0)
+
     def test_clipped_points_are_left_out(self):
         points = [(v, decide(v), residue(v, decide(v)), k) for k, v in enumerate(self.levels)]
         points.append((0.9, 1, 1.7, 99))
@@ -112,6 +126,17 @@ class EdgeTest(unittest.TestCase):
         self.assertEqual(points[2], [(0.11, 0, 0.22, 1)])
         self.assertEqual(points[3], [(0.22, -1, 0.33, 2)])
         self.assertEqual(points[5], [])
+
+    def test_carried_is_the_other_stage_on_the_amplifier(self):
+        edges = [blank_edge(k) for k in range(2)]
+        edges[1]["odd_r1"], edges[1]["even_r1"] = 0.21, -0.12
+        edges[1]["odd_r2"], edges[1]["even_r2"] = 0.31, -0.32
+        parsed = ch.parse_edges(edge_text(edges), 1.8)
+        # stage 1 amplifies after the odd edge, where amplifier 1 held stage 2's residue
+        self.assertEqual(ch.carried(parsed, 1, 1), 0.21)
+        self.assertEqual(ch.carried(parsed, 2, 1), -0.12)
+        self.assertEqual(ch.carried(parsed, 3, 1), 0.31)
+        self.assertEqual(ch.carried(parsed, 4, 1), -0.32)
 
     def test_garbled_or_missing_lines_fail(self):
         edges = [blank_edge(k) for k in range(2)]

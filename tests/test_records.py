@@ -356,15 +356,25 @@ class OverRangeTableTest(unittest.TestCase):
         codes[far[1]] += 3
         codes[far[3]] -= 2
         codes[mid[0]] -= 1
-        tt = records.Run("overrange", records.OVERRANGE_CONFIG, "overrange", "tt")
-        cold = records.Run("overrange", records.OVERRANGE_CONFIG, "overrange", "ss_cold")
+        tt = records.Run("overrange", records.OVERRANGE_CONFIG, "overrange", "tt", 0)
+        cold = records.Run("overrange", records.OVERRANGE_CONFIG, "overrange", "ss_cold", 1)
         ideal = [transfer.ideal_code(level) for level in volts]
         lines = records.follower_table([(tt, transfer.level_errors(volts, codes)),
                                         (cold, transfer.level_errors(volts, ideal))])
-        self.assertEqual(lines[0], "| Follower | Largest error at tt (LSB) | Largest error at ss_cold (LSB) |")
+        self.assertEqual(lines[0], "| Follower | Largest error at tt, 4 MS/s (LSB) | "
+                                   "Largest error at ss_cold, 0.5 MS/s (LSB) |")
         self.assertIn("| mid-scale | 1 | 0 |", lines)
         self.assertIn("| far end, opposite the over-range side | 3 | 0 |", lines)
         self.assertIn("| above the upper threshold | 0 | 0 |", lines)
+
+
+class OverRangeRunTest(unittest.TestCase):
+    def test_both_rates_at_three_corners(self):
+        runs = records.overrange_runs()
+        self.assertEqual([(run.corner, run.slow) for run in runs],
+                         [("tt", 0), ("tt", 1), ("ss_cold", 0), ("ss_cold", 1), ("ff_hot", 0), ("ff_hot", 1)])
+        self.assertIn("--at", runs[1].command(2))
+        self.assertEqual(runs[1].command(2)[runs[1].command(2).index("--at") + 1], "slow=1")
 
 
 class CrossingTest(unittest.TestCase):

@@ -241,7 +241,8 @@ def stage_line(stage, ratio, fitted, count):
     """One line that reports a stage's fitted transfer."""
     return (f"stage {stage}: Cs/Cf {ratio:.5f}, gain {fitted['gain']:.5f}, "
             f"reference {fitted['reference']:.5f} V, offset {fitted['offset'] * 1e3:.3f} mV, "
-            f"compression {fitted['compression']:.5f} /V2, {count} points")
+            f"compression {fitted['compression']:.5f} /V2, carry {fitted.get('carry', 0.0) * 1e3:+.3f} mV/V, "
+            f"{count} points")
 
 
 def decision(entry, stage):
@@ -295,12 +296,22 @@ def solve(rows, values):
     return [vector[i] / matrix[i][i] for i in range(size)]
 
 
-def fit_stage(points, ratio, slopes=None, compression=True):
+def carried(edges, stage, edge):
+    """Output of the stage's amplifier at the end of the phase before the stage amplifies.
+
+    An odd stage amplifies after the odd edge, so its amplifier last held the even stage's
+    residue at that edge; an even stage amplifies after the even edge, after the odd one."""
+    output = {1: "r1", 2: "r1", 3: "r2", 4: "r2", 5: "r3", 6: "r3"}[stage]
+    return edges[edge][f"{'odd' if stage % 2 else 'even'}_{output}"]
+
+
+def fit_stage(points, ratio, slopes=None, compression=True, carries=None):
     """Gain, reference, offset and compression of a stage, and the tracking delay of stage 1.
 
-    residue = g ((1 + r) v - r D Vref) + c + compression u^3, v = input - delay(input) slope,
-    u the ideal residue; the delay terms enter as products with (1 + r) g. Without
-    compression the cubic term is held at zero."""
+    residue = g ((1 + r) v - r D Vref) + c + compression u^3 + carry w, v = input -
+    delay(input) slope, u the ideal residue and w the amplifier's output at the end of its
+    previous phase; the delay terms enter as products with (1 + r) g. Without compression
+    the cubic term is held at zero, and without carries the carry term."""
     rows, values = [], []
     for index, (level, d, residue, _) in enumerate(points):
         # residues near the rails belong to clipping, which the model holds apart
@@ -311,6 +322,8 @@ def fit_stage(points, ratio, slopes=None, compression=True):
         if slopes is not None:
             slope = slopes[index]
             row += [-slope, -level * slope, -level * level * slope]
+        if carries is not None:
+            row.append(carries[index])
         rows.append(row)
         values.append(residue)
     coefficients = solve(rows, values)
@@ -319,7 +332,8 @@ def fit_stage(points, ratio, slopes=None, compression=True):
     scale = coefficients[0]
     gain = scale / (1 + ratio)
     fitted = {"gain": gain, "reference": coefficients[1] / (gain * ratio),
-              "offset": coefficients[2], "compression": coefficients[3]}
+              "offset": coefficients[2], "compression": coefficients[3],
+              "carry": coefficients[-1] if carries is not None else 0.0}
     if slopes is not None:
         fitted["delay0"] = coefficients[4] / scale
         fitted["delay1"] = coefficients[5] / scale

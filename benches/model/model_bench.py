@@ -48,7 +48,9 @@ def stage_run(corner):
     stage1_slopes = [slopes[k] for (_, _, _, k) in points[1]]
     if len(points[1]) != TRACK_SAMPLES:
         raise MeasureError(f"{len(points[1])} tracked samples, not {TRACK_SAMPLES}")
-    return points, stage1_slopes
+    carries = {stage: [ch.carried(edges, stage, k) for (_, _, _, k) in points[stage]]
+               for stage in points}
+    return points, stage1_slopes, carries
 
 
 def noise_run(corner):
@@ -73,10 +75,11 @@ def main():
         ratios[stage] = pair
 
     # stage transfers and stage 1's tracking
-    points, slopes = stage_run(corner)
+    points, slopes, carries = stage_run(corner)
     stages = {}
     for stage in range(1, ch.STAGES + 1):
-        stages[stage] = ch.fit_stage(points[stage], ratios[stage], slopes if stage == 1 else None)
+        stages[stage] = ch.fit_stage(points[stage], ratios[stage], slopes if stage == 1 else None,
+                                     carries=carries[stage])
         print(ch.stage_line(stage, ratios[stage], stages[stage], len(points[stage])))
     # a decision that leaves the residue outside +-Vref is beyond what redundancy corrects
     beyond = sum(1 for level, d, _, _ in points[1] if abs(2 * level - d * ch.VREF) > ch.VREF + 2 * LSB)
@@ -100,13 +103,13 @@ def main():
     model_runs.write_parameters(params, values)
     model_runs.write_parameters(quiet_params, quiet)
     worst = 0.0
-    for (level, d, residue, _), slope in zip(points[1], slopes):
+    for (level, d, residue, _), slope, carry in zip(points[1], slopes, carries[1]):
         fitted = stages[1]
         sampled = level - (tracking["delay0"] + tracking["delay1"] * level
                            + tracking["delay2"] * level * level) * slope
         ideal = 2 * sampled - d * ch.VREF
         model = (fitted["gain"] * ((1 + ratios[1]) * sampled - ratios[1] * d * fitted["reference"])
-                 + fitted["offset"] + fitted["compression"] * ideal ** 3)
+                 + fitted["offset"] + fitted["compression"] * ideal ** 3 + fitted["carry"] * carry)
         worst = max(worst, abs(model - residue) / 2 / LSB)
 
     # SNDR at 511/1024 of fs with noise

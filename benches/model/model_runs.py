@@ -28,6 +28,7 @@ def parameters(vdd, ratios, stages, comparator, noise=None, tracking=None):
         values[f"reference_{stage}"] = fitted["reference"]
         values[f"offset_{stage}"] = fitted["offset"]
         values[f"compression_{stage}"] = fitted["compression"]
+        values[f"carry_{stage}"] = fitted.get("carry", 0.0)
         values[f"thresh_hi_{stage}"] = threshold + comparator_offset
         values[f"thresh_lo_{stage}"] = -threshold + comparator_offset
         values[f"noise_{stage}"] = 0.0 if noise is None else noise[stage]
