@@ -78,6 +78,12 @@ class FitTest(unittest.TestCase):
             self.assertAlmostEqual(fitted["gain"], 0.99, places=6)
         self.assertEqual(ch.fit_stage(points, 1.0)["carry"], 0.0)
 
+    def test_a_carry_equal_to_the_input_cannot_be_fitted(self):
+        # an even stage's amplifier last held that stage's own input, as the model bench knows
+        points = [(v, decide(v), residue(v, decide(v)), k) for k, v in enumerate(self.levels)]
+        with self.assertRaises(MeasureError):
+            ch.fit_stage(points, 1.0, carries=[v for v, *_ in points])
+
     def test_clipped_points_are_left_out(self):
         points = [(v, decide(v), residue(v, decide(v)), k) for k, v in enumerate(self.levels)]
         points.append((0.9, 1, 1.7, 99))

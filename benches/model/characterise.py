@@ -300,7 +300,9 @@ def carried(edges, stage, edge):
     """Output of the stage's amplifier at the end of the phase before the stage amplifies.
 
     An odd stage amplifies after the odd edge, so its amplifier last held the even stage's
-    residue at that edge; an even stage amplifies after the even edge, after the odd one."""
+    residue at that edge; an even stage amplifies after the even edge, after the odd one, so
+    its amplifier last held the odd stage's residue of the same sample: the even stage's own
+    input, which a fit cannot tell from its gain."""
     output = {1: "r1", 2: "r1", 3: "r2", 4: "r2", 5: "r3", 6: "r3"}[stage]
     return edges[edge][f"{'odd' if stage % 2 else 'even'}_{output}"]
 

@@ -78,8 +78,10 @@ def main():
     points, slopes, carries = stage_run(corner)
     stages = {}
     for stage in range(1, ch.STAGES + 1):
+        # an even stage's amplifier last held the odd stage's residue of the same sample, which
+        # is the even stage's own input and already in its gain, so only odd stages carry
         stages[stage] = ch.fit_stage(points[stage], ratios[stage], slopes if stage == 1 else None,
-                                     carries=carries[stage])
+                                     carries=carries[stage] if stage % 2 else None)
         print(ch.stage_line(stage, ratios[stage], stages[stage], len(points[stage])))
     # a decision that leaves the residue outside +-Vref is beyond what redundancy corrects
     beyond = sum(1 for level, d, _, _ in points[1] if abs(2 * level - d * ch.VREF) > ch.VREF + 2 * LSB)

@@ -67,5 +67,5 @@ stage 1's top plate to stage 2's Cs plate to 0.05 fF.
 The residue bench then gave 0.115 LSB at tt, 0.113 at ss_hot, 0.089 at
 ss_cold, 0.114 at ff_cold and 0.158 at ff_hot (default ``reltol``, commit
 c833a3a with the project's configuration), against 0.342 at tt before. The
-project row ``residue_margin`` (at most 0.25 LSB) now holds this margin, and
+project row ``residue_margin`` (at most 0.2 LSB, the design review's bound) now holds this margin, and
 ``make couplings`` records the coupling table of the current layout.
