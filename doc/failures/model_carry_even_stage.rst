@@ -13,8 +13,8 @@ phase before the stage amplifies. For an odd stage that is the even stage's
 residue of the previous sample, a true memory. For an even stage it is the
 odd stage's residue of the same sample, which is the even stage's own input:
 the carry column equals the input column and the fit cannot tell the two
-apart. Runs at other corners had passed only because rounding left the two
-columns a little apart.
+apart. Whether the solver stops or returns an arbitrary split between gain
+and carry depends on rounding.
 
 Fix
 ---

@@ -69,12 +69,12 @@ reason for every size beside its device.
 
 | Block | Topology |
 |---|---|
-| ota | Fully differential two-stage Miller amplifier: low-Vt NMOS input pair, low-Vt PMOS common-source second stage, triode PMOS nulling device biased to track 1/gm of the second stage, first-stage common mode held by its own loop, switched-capacitor output CMFB with two capacitor sets refreshed on alternate phases, and a gap-reset switch across the first-stage outputs |
+| ota | Fully differential two-stage Miller amplifier: low-Vt NMOS input pair, low-Vt PMOS common-source second stage, triode PMOS nulling device biased to track 1/gm of the second stage, first-stage common mode held by its own loop, switched-capacitor output CMFB with two capacitor sets refreshed on alternate phases, and gap-reset switches across the first-stage outputs and across the Miller nodes |
 | comparator | Dual-input-pair StrongARM latch with split tails and a strobe delayed by about 0.7 ns, followed by a NAND SR latch |
 | tgate | Transmission gate of low-Vt devices, 2/0.35 NMOS and 4/0.35 PMOS |
 | bias | Constant-gm (beta-multiplier) reference with a `res_high_po` source resistor whose segments the `slow` pin unshorts, and a start-up branch |
 | phases | NAND-latch non-overlapping phase generator with RC delays, advanced phases, a gap-reset pulse and tapered drivers |
-| mdac, mdac_a | 1.5-bit MDAC with bottom-plate sampling, Cs = Cf (100 fF, and 200 fF in stage 1) |
+| mdac, mdac_a | 1.5-bit MDAC with bottom-plate sampling, Cs = Cf (100 fF, and 200 fF in stage 1), and an always-off dummy of each in-loop switch from each top plate to the other side's summing node |
 | dacsel | Reference selection of the MDAC bottom plates from the comparator decisions |
 | ladder | Eight `res_high_po` segments from vrefp to vrefn, taps decoupled with MIM capacitors |
 | core, pair | One shared amplifier with its gap-reset switches and two stages; the core's summing nodes leave it on both sides (`sump`, `sumn` and `ampp`, `ampn`) and the converter joins them by name |
@@ -88,9 +88,10 @@ the transistor benches the logic runs in Icarus through ngspice's `d_cosim`.
 `flow/run.py` takes it through the stock OpenROAD flow for sky130hd.
 
 The real-number model (`model/teapipe_model.sv`) computes each stage's
-residue from its capacitor ratio, gain, reference, offset and compression,
-each comparator's trip point with its offset, stage 1's tracking delay and
-a thermal noise estimate from `.noise`. The model bench
+residue from its capacitor ratio, gain, reference, offset, compression and
+carry (the share of its amplifier's previous output that it keeps), each
+comparator's trip point with its offset, stage 1's tracking delay and a
+thermal noise estimate from `.noise`. The model bench
 (`benches/model/model_bench.py`) fits these to transistor runs at each
 corner and then runs the model with the logic in Icarus.
 
@@ -127,7 +128,7 @@ corners and holds each figure to its limit.
 | `make flow` | takes the logic through the OpenROAD flow and prints its slacks and violations |
 | `make valid-record` | runs the converter on transistors long enough for valid to rise |
 | `make plots` | redraws the datasheet's plots, with matplotlib in its own environment under `build/` |
-| `make crossings`, `make overrange`, `make mismatch` | run the recorded benches outside CI and rewrite their tables in `doc/records.md` |
+| `make crossings`, `make overrange`, `make mismatch`, `make tone`, `make couplings` | run the recorded benches outside CI and rewrite their sections of `doc/records.md` |
 | `signoff sim signoff/teapipe.toml BENCH --corner tt` | runs one bench at one corner while designing |
 
 Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN`

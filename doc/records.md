@@ -1,12 +1,14 @@
 # Recorded runs
 
-Written by scripts/records.py from the runs of `make crossings`, `make overrange` and
-`make mismatch`, and by scripts/couplings.py from those of `make couplings`. Each target
-rewrites its own section, so do not edit this page by hand.
+Written by scripts/records.py from the runs of `make crossings`, `make overrange`,
+`make mismatch` and `make tone`, and by scripts/couplings.py from those of
+`make couplings`. Each target rewrites its own section, so do not edit this page by
+hand.
 
 These records hold the runs that CI does not make: the crossings of the process, supply
-and temperature ranges, the recovery from an over-range input, and the mismatch of the
-whole converter. Failures are recorded as they came out. Every figure comes from the
+and temperature ranges, the recovery from an over-range input, the mismatch of the
+whole converter, and a tone through the whole converter against the model on the same
+instants. Failures are recorded as they came out. Every figure comes from the
 schematic netlists, except amplifier 1 with stages 1 and 2, which is the extracted core
 (the drawn core, C-only extraction) wherever a bench instantiates it. The Netlist column
 of the tables names the cells that each run took from the extraction. Note that the
@@ -91,64 +93,68 @@ Every crossing run met its rows, and each offset run printed its figures.
 ## Over-range
 
 The over-range bench converts +-0.65 V and +-0.7 V differential levels, each followed
-by an in-range level, at 4 MS/s with nominal devices (design review R8). The followers
+by an in-range level, at both rates with nominal devices (design review R8). The followers
 are mid-scale, a level just past either stage 1 threshold, and a level near the far end
 of the range. A correct converter clips an over-range level to code 0 or 255 and
 converts the level after it within 1 LSB. The ideal code is floor((Vin + 0.6 V) / LSB)
 with LSB = 4.6875 mV, clipped to 0 and 255. The two rows of records/overrange.toml hold
 these limits, judged by `signoff sim`.
 
-Made by `make overrange` on 2026-12-23 at commit a1d52ad with uncommitted changes in `benches/overrange.sp`, `benches/overrange_levels.inc`, `benches/overrange_post.py`, `benches/transfer.py`, `doc/records.md`, `records/`, `scripts/overrange_levels.py`, `scripts/records.py`, `tests/test_records.py`, `tests/test_transfer.py`. The runs took 32.2 CPU-minutes (user plus system time) in all.
+Made by `make overrange` on 2026-12-24 at commit cdd2cbc, d0a817c with uncommitted changes in `README.md`, `benches/model/characterise.py`, `benches/model/model_bench.py`, `benches/model/model_runs.py`, `benches/overrange.sp`, `doc/failures/amplifier_settling_memory.rst`, `doc/failures/core_summing_couplings.rst`, `model/teapipe_model.sv`, `records/overrange.toml`, `scripts/records.py`, `signoff/teapipe.toml`, `tests/test_characterise.py`, `tests/test_model_carry.py`, `tests/test_records.py`. The runs took 97.4 CPU-minutes (user plus system time) in all.
 
-| Corner | Netlist | Figures | Result | CPU-min |
+| Corner and rate | Netlist | Figures | Result | CPU-min |
 |---|---|---|---|---|
-| tt | extracted core | overrange_clip 0 LSB; overrange_follower 1 LSB | met | 15.4 |
-| ss_cold | extracted core | overrange_clip 0 LSB; overrange_follower 3 LSB | missed | 16.8 |
+| tt, 4 MS/s | extracted core | overrange_clip 0 LSB; overrange_follower 0 LSB | met | 15.8 |
+| tt, 0.5 MS/s | extracted core | overrange_clip 0 LSB; overrange_follower 0 LSB | met | 18.0 |
+| ss_cold, 4 MS/s | extracted core | overrange_clip 0 LSB; overrange_follower 0 LSB | met | 15.8 |
+| ss_cold, 0.5 MS/s | extracted core | overrange_clip 0 LSB; overrange_follower 0 LSB | met | 19.1 |
+| ff_hot, 4 MS/s | extracted core | overrange_clip 0 LSB; overrange_follower 1 LSB | met | 13.2 |
+| ff_hot, 0.5 MS/s | extracted core | overrange_clip 0 LSB; overrange_follower 2 LSB | missed | 15.5 |
 
-- ss_cold, missed:
-  `row overrange_follower, missed on the schematic: 3 LSB (at most 1) at ss_cold`
+- ff_hot, 0.5 MS/s, missed:
+  `row overrange_follower, missed on the schematic: 2 LSB (at most 1) at ff_hot slow=1.0`
 
-| Follower | Largest error at tt (LSB) | Largest error at ss_cold (LSB) |
-|---|---|---|
-| mid-scale | 0 | 1 |
-| above the upper threshold | 1 | 2 |
-| below the lower threshold | 1 | 2 |
-| far end, opposite the over-range side | 1 | 3 |
+| Follower | Largest error at tt, 4 MS/s (LSB) | Largest error at tt, 0.5 MS/s (LSB) | Largest error at ss_cold, 4 MS/s (LSB) | Largest error at ss_cold, 0.5 MS/s (LSB) | Largest error at ff_hot, 4 MS/s (LSB) | Largest error at ff_hot, 0.5 MS/s (LSB) |
+|---|---|---|---|---|---|---|
+| mid-scale | 0 | 0 | 0 | 0 | 0 | 1 |
+| above the upper threshold | 0 | 0 | 0 | 0 | 0 | 1 |
+| below the lower threshold | 0 | 0 | 0 | 0 | 1 | 1 |
+| far end, opposite the over-range side | 0 | 0 | 0 | 0 | 1 | 2 |
 
-| Level | Vin (V) | Ideal | Code at tt | Code at ss_cold |
-|---|---|---|---|---|
-| 0 | +0.650000 | 255 | 255 | 255 |
-| 1 | +0.002344 | 128 | 128 | 129 (+1) |
-| 2 | -0.650000 | 0 | 0 | 0 |
-| 3 | +0.002344 | 128 | 128 | 127 (-1) |
-| 4 | +0.700000 | 255 | 255 | 255 |
-| 5 | +0.002344 | 128 | 128 | 129 (+1) |
-| 6 | -0.700000 | 0 | 0 | 0 |
-| 7 | +0.002344 | 128 | 128 | 127 (-1) |
-| 8 | +0.650000 | 255 | 255 | 255 |
-| 9 | +0.152344 | 160 | 161 (+1) | 161 (+1) |
-| 10 | -0.650000 | 0 | 0 | 0 |
-| 11 | +0.152344 | 160 | 160 | 160 |
-| 12 | +0.700000 | 255 | 255 | 255 |
-| 13 | +0.152344 | 160 | 161 (+1) | 162 (+2) |
-| 14 | -0.700000 | 0 | 0 | 0 |
-| 15 | +0.152344 | 160 | 160 | 159 (-1) |
-| 16 | +0.650000 | 255 | 255 | 255 |
-| 17 | -0.152344 | 95 | 95 | 95 |
-| 18 | -0.650000 | 0 | 0 | 0 |
-| 19 | -0.152344 | 95 | 94 (-1) | 94 (-1) |
-| 20 | +0.700000 | 255 | 255 | 255 |
-| 21 | -0.152344 | 95 | 95 | 96 (+1) |
-| 22 | -0.700000 | 0 | 0 | 0 |
-| 23 | -0.152344 | 95 | 94 (-1) | 93 (-2) |
-| 24 | +0.650000 | 255 | 255 | 255 |
-| 25 | -0.560156 | 8 | 8 | 10 (+2) |
-| 26 | -0.650000 | 0 | 0 | 0 |
-| 27 | +0.560156 | 247 | 248 (+1) | 245 (-2) |
-| 28 | +0.700000 | 255 | 255 | 255 |
-| 29 | -0.560156 | 8 | 8 | 11 (+3) |
-| 30 | -0.700000 | 0 | 0 | 0 |
-| 31 | +0.560156 | 247 | 248 (+1) | 244 (-3) |
+| Level | Vin (V) | Ideal | Code at tt, 4 MS/s | Code at tt, 0.5 MS/s | Code at ss_cold, 4 MS/s | Code at ss_cold, 0.5 MS/s | Code at ff_hot, 4 MS/s | Code at ff_hot, 0.5 MS/s |
+|---|---|---|---|---|---|---|---|---|
+| 0 | +0.650000 | 255 | 255 | 255 | 255 | 255 | 255 | 255 |
+| 1 | +0.002344 | 128 | 128 | 128 | 128 | 128 | 128 | 128 |
+| 2 | -0.650000 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| 3 | +0.002344 | 128 | 128 | 128 | 128 | 128 | 128 | 128 |
+| 4 | +0.700000 | 255 | 255 | 255 | 255 | 255 | 255 | 255 |
+| 5 | +0.002344 | 128 | 128 | 128 | 128 | 128 | 128 | 129 (+1) |
+| 6 | -0.700000 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| 7 | +0.002344 | 128 | 128 | 128 | 128 | 128 | 128 | 127 (-1) |
+| 8 | +0.650000 | 255 | 255 | 255 | 255 | 255 | 255 | 255 |
+| 9 | +0.152344 | 160 | 160 | 160 | 160 | 160 | 160 | 160 |
+| 10 | -0.650000 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| 11 | +0.152344 | 160 | 160 | 160 | 160 | 160 | 160 | 160 |
+| 12 | +0.700000 | 255 | 255 | 255 | 255 | 255 | 255 | 255 |
+| 13 | +0.152344 | 160 | 160 | 160 | 160 | 160 | 160 | 161 (+1) |
+| 14 | -0.700000 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| 15 | +0.152344 | 160 | 160 | 160 | 160 | 160 | 160 | 159 (-1) |
+| 16 | +0.650000 | 255 | 255 | 255 | 255 | 255 | 255 | 255 |
+| 17 | -0.152344 | 95 | 95 | 95 | 95 | 95 | 95 | 95 |
+| 18 | -0.650000 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| 19 | -0.152344 | 95 | 95 | 95 | 95 | 95 | 95 | 95 |
+| 20 | +0.700000 | 255 | 255 | 255 | 255 | 255 | 255 | 255 |
+| 21 | -0.152344 | 95 | 95 | 95 | 95 | 95 | 95 | 96 (+1) |
+| 22 | -0.700000 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| 23 | -0.152344 | 95 | 95 | 95 | 95 | 95 | 94 (-1) | 94 (-1) |
+| 24 | +0.650000 | 255 | 255 | 255 | 255 | 255 | 255 | 255 |
+| 25 | -0.560156 | 8 | 8 | 8 | 8 | 8 | 8 | 9 (+1) |
+| 26 | -0.650000 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| 27 | +0.560156 | 247 | 247 | 247 | 247 | 247 | 247 | 246 (-1) |
+| 28 | +0.700000 | 255 | 255 | 255 | 255 | 255 | 255 | 255 |
+| 29 | -0.560156 | 8 | 8 | 8 | 8 | 8 | 8 | 9 (+1) |
+| 30 | -0.700000 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| 31 | +0.560156 | 247 | 247 | 247 | 247 | 247 | 246 (-1) | 245 (-2) |
 
 A code that differs from the ideal one is followed by its error in LSB.
 <!-- end overrange -->
