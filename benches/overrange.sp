@@ -53,7 +53,10 @@ bcode code 0 v=v(c0)+2*v(c1)+4*v(c2)+8*v(c3)+16*v(c4)+32*v(c5)+64*v(c6)+128*v(c7
 .csparam tclk={tclk}
 .csparam warm={warm}
 .csparam step={1n+3n*slow}
-.save v(code)
+.csparam half={vdd/2}
+.save v(code) v(xadc.p1a) v(xadc.p2a) v(xadc.pg)
+.save v(xadc.res1p) v(xadc.res1n) v(xadc.res2p) v(xadc.res2n) v(xadc.res3p) v(xadc.res3n)
+.save v(xadc.sum1p) v(xadc.sum1n)
 
 .control
 set num_threads=1
@@ -66,6 +69,32 @@ while k < 32
   let at = (warm+k+5)*tclk
   meas tran code_now find v(code) at=$&at
   echo "sample $&k code $&code_now"
+  let k = k + 1
+end
+
+* residues of stages 1 to 3 (amplifier outputs at the ends of the odd and even phases) and
+* amplifier 1's differential summing node at the end of each gap reset, for each clock,
+* to find the stage that carries a previous sample (design review R20)
+let res1 = v(xadc.res1p) - v(xadc.res1n)
+let res2 = v(xadc.res2p) - v(xadc.res2n)
+let res3 = v(xadc.res3p) - v(xadc.res3n)
+let sum1 = v(xadc.sum1p) - v(xadc.sum1n)
+let k = warm
+while k < warm+36
+  let from = k*tclk + tclk/4
+  meas tran t_odd when v(xadc.p1a)=$&half fall=1 td=$&from
+  meas tran t_even when v(xadc.p2a)=$&half fall=1 td=$&t_odd
+  meas tran t_gap when v(xadc.pg)=$&half fall=1 td=$&t_odd
+  meas tran t_gap2 when v(xadc.pg)=$&half fall=1 td=$&t_even
+  meas tran r1_odd find res1 at=$&t_odd
+  meas tran r2_odd find res2 at=$&t_odd
+  meas tran r3_odd find res3 at=$&t_odd
+  meas tran r1_even find res1 at=$&t_even
+  meas tran r2_even find res2 at=$&t_even
+  meas tran r3_even find res3 at=$&t_even
+  meas tran s_gap find sum1 at=$&t_gap
+  meas tran s_gap2 find sum1 at=$&t_gap2
+  echo "residue $&k odd $&r1_odd $&r2_odd $&r3_odd even $&r1_even $&r2_even $&r3_even gap $&s_gap $&s_gap2"
   let k = k + 1
 end
 .endc

@@ -122,10 +122,22 @@ def figures(output, names):
 
 # Stage transfers
 
+# bits of the stages that decide at the odd edge (stages 1, 3, 5 and the flash) and at the
+# even edge (stages 2, 4, 6), in the pipeline's order b0 to b14
+ODD_BITS = (0, 1, 4, 5, 8, 9, 12, 13, 14)
+EVEN_BITS = (2, 3, 6, 7, 10, 11)
+
+
 def edge_probes(corner, clocks):
     """Save line and control lines that print every sampling edge of the pipeline 'xadc'."""
     half = corner.vdd / 2
-    bits = " ".join(f"b{k}" for k in range(15))
+    # Each bit is read a quarter period after its decision, before the next clock edge: a
+    # comparator's latch that holds through a long quiet phase and then a clock edge can flip
+    # in one large time step with both inputs high (slow mode at ss_cold), which a circuit
+    # with its inputs high cannot do. Odd stages and the flash decide at the odd edge of
+    # clock k, even stages at the even edge of clock k - 1.
+    odd_bits = " ".join(f"b{k}" for k in ODD_BITS)
+    even_bits = " ".join(f"b{k}" for k in EVEN_BITS)
     save = " ".join(["v(vrefp) v(vrefn) v(xadc.p1a) v(xadc.p2a)"]
                     + [f"v(xadc.res{k}p) v(xadc.res{k}n)" for k in (1, 2, 3)]
                     + [f"v(b{k})" for k in range(15)])
@@ -149,8 +161,13 @@ while k < {clocks - 1}
   meas tran r2_even find res2 at=$&t_even
   meas tran r3_even find res3 at=$&t_even
   echo "edge $&k even t=$&t_even r1=$&r1_even r2=$&r2_even r3=$&r3_even"
-  let after = t_even - 2n
-  foreach bit {bits}
+  let after = t_odd + {corner.tclk / 4}
+  foreach bit {odd_bits}
+    meas tran level find v($bit) at=$&after
+    echo "edge $&k bit $bit $&level"
+  end
+  let after = t_odd - {corner.tclk / 4}
+  foreach bit {even_bits}
     meas tran level find v($bit) at=$&after
     echo "edge $&k bit $bit $&level"
   end

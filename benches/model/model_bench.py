@@ -13,7 +13,10 @@ from measure import LSB, MeasureError, code_density, sndr_db  # noqa: E402
 # tracking tone, 7/16 of fs, which visits sixteen evenly spaced phases
 TRACK_SAMPLES = 16
 TRACK_AMPLITUDE = 0.59
-WARM_EDGES = 3
+# clocks before the first counted sample, by mode: the run starts from the operating point,
+# and at ss_cold in the 0.5 MS/s mode the comparators of stage 2 decide from the eighth
+# clock on, while amplifier 1's switched-capacitor CMFB, refreshed once a clock, settles
+WARM_EDGES = {0: 3, 1: 12}
 
 # SNDR tone, 511/1024 of fs, just inside full scale
 SNDR_POINTS = 1024
@@ -35,13 +38,14 @@ def stage_run(corner):
     half = TRACK_AMPLITUDE / 2
     source = (f"vinp_src vinp_src 0 sin(0.9 {half} {frequency} 0 0 0)\n"
               f"vinn_src vinn_src 0 sin(0.9 {-half} {frequency} 0 0 0)")
-    clocks = WARM_EDGES + TRACK_SAMPLES + 2
+    warm = WARM_EDGES[corner.slow]
+    clocks = warm + TRACK_SAMPLES + 2
     output = ch.run_deck(corner, "stages", ch.stage_deck(corner, source, clocks))
     edges = ch.parse_edges(output, corner.vdd)
     inputs, slopes = [], []
     for k, edge in enumerate(edges):
         level, slope = tone_at(TRACK_AMPLITUDE, frequency, edge["odd_t"])
-        counted = WARM_EDGES <= k < WARM_EDGES + TRACK_SAMPLES
+        counted = warm <= k < warm + TRACK_SAMPLES
         inputs.append(level if counted else None)
         slopes.append(slope)
     points = ch.stage_points(edges, inputs)

@@ -18,7 +18,11 @@ from transfer import ideal_code  # noqa: E402
 POINTS = 64
 TONE_BIN = 31
 AMPLITUDE = 0.595
-WARM_EDGES = 3
+# The run starts from a supply ramp, and amplifier 1's output common mode takes about seven
+# clocks to settle after it at ss_cold in the 0.5 MS/s mode, where the switched-capacitor
+# CMFB refreshes once a clock; twelve leave it settled at every corner in both modes.
+WARM_EDGES = 12
+RAMP = 0.5e-6
 
 # Stage 1's capacitors are read where p1a has fallen to this share of the supply, because
 # the top-plate switches still conduct there and open later in the fall.
@@ -66,10 +70,11 @@ def upper_levels(corner):
 
 
 def tone_deck(corner, plates, points, tone_bin):
-    """Whole converter from its operating point converting the tone, probed at every edge.
+    """Whole converter from a supply ramp converting the tone, probed at every edge.
 
-    The fixture is the model bench's stage deck: references through 50 ohm, the input
-    through 100 ohm a side and the clock through two kit inverters."""
+    The fixture is the model bench's stage deck (references through 50 ohm, the input
+    through 100 ohm a side and the clock through two kit inverters), but every source ramps
+    up from 0 V as on a board: at reltol=1e-4 ngspice found no operating point at ss_cold."""
     frequency = tone_bin / points / corner.tclk
     half = AMPLITUDE / 2
     clocks = WARM_EDGES + points + 4
@@ -81,19 +86,19 @@ def tone_deck(corner, plates, points, tone_bin):
     return head + f"""
 .param slow={corner.slow} tclk={corner.tclk}
 
-* supplies and references, started from the operating point
-vvdd vdd 0 {{vdd}}
-vvddclk vddclk 0 {{vdd}}
-vvrefp vrefp_src 0 1.2
-vvrefn vrefn_src 0 0.6
-vvcm vcm_src 0 0.9
+* supplies and references, ramped up from 0 V
+vvdd vdd 0 pwl(0 0 {RAMP} {{vdd}})
+vvddclk vddclk 0 pwl(0 0 {RAMP} {{vdd}})
+vvrefp vrefp_src 0 pwl(0 0 {RAMP} 1.2)
+vvrefn vrefn_src 0 pwl(0 0 {RAMP} 0.6)
+vvcm vcm_src 0 pwl(0 0 {RAMP} 0.9)
 rrefp vrefp_src vrefp 50
 rrefn vrefn_src vrefn 50
 rcm vcm_src vcm 50
 
-* tone through 100 ohm a side
-vinp_src vinp_src 0 sin(0.9 {half} {frequency} 0 0 0)
-vinn_src vinn_src 0 sin(0.9 {-half} {frequency} 0 0 0)
+* tone through 100 ohm a side, ramped up with the supplies
+bvinp vinp_src 0 v=(0.9+{half}*sin({2 * math.pi * frequency}*time))*min(time/{RAMP}, 1)
+bvinn vinn_src 0 v=(0.9-{half}*sin({2 * math.pi * frequency}*time))*min(time/{RAMP}, 1)
 rinp vinp_src vinp 100
 rinn vinn_src vinn 100
 
@@ -101,7 +106,7 @@ rinn vinn_src vinn 100
 vclk clk_src 0 pulse(0 {{vdd}} {{tclk/2}} 1n 1n {{tclk/2-1n}} {{tclk}})
 xclk1 clk_src 0 0 vddclk vddclk clk_mid sky130_fd_sc_hd__inv_2
 xclk2 clk_mid 0 0 vddclk vddclk clk sky130_fd_sc_hd__inv_2
-vslow slow 0 {{slow*vdd}}
+vslow slow 0 pwl(0 0 {RAMP} {{slow*vdd}})
 
 xadc vinp vinn vrefp vrefn vcm clk slow {bits} vdd 0 pipeline
 
