@@ -242,9 +242,16 @@ class ToneBenchTest(unittest.TestCase):
     def test_stale_instant_fails(self):
         volts, _ = self.volts()
         edges, holds = ideal_run(volts)
-        holds[5]["hold"] = holds[4]["hold"]
+        first = tone_bench.WARM_EDGES
+        holds[first + 2]["hold"] = holds[first + 1]["hold"]
         with self.assertRaises(MeasureError):
             tone_bench.check_instants(edges, holds, 250e-9)
+        # a hold read during the supply ramp, before the first counted edge, is not judged
+        edges, holds = ideal_run(volts)
+        holds[0]["hold"] = holds[0]["t"] + 2.4e-7
+        tone_bench.check_instants(edges, holds, 250e-9)
+        with self.assertRaises(MeasureError):
+            tone_bench.check_instants(edges, holds, 250e-9, first=0)
         edges, holds = ideal_run(volts)
         with self.assertRaises(MeasureError):
             tone_bench.check_instants(edges[:-1], holds, 250e-9)

@@ -168,16 +168,21 @@ def parse_holds(output):
     return [holds[k] for k in range(len(holds))]
 
 
-def check_instants(edges, holds, tclk):
-    """Fail on instants out of order, which a measure that kept an old value would leave."""
+def check_instants(edges, holds, tclk, first=WARM_EDGES):
+    """Fail on instants out of order, which a measure that kept an old value would leave.
+
+    The hold reads and the clock spacing are checked from edge 'first' on: during the supply
+    ramp the phases cross their levels at other times, and those edges are not counted."""
     if len(holds) != len(edges):
         raise MeasureError(f"{len(holds)} hold lines for {len(edges)} edges")
     for k, (edge, hold) in enumerate(zip(edges, holds)):
         if abs(hold["t"] - edge["odd_t"]) > 1e-12:
             raise MeasureError(f"edge {k}: sampling instant {hold['t']} against {edge['odd_t']}")
+        if k < first:
+            continue
         if not 0 <= hold["t"] - hold["hold"] < tclk / 20:
             raise MeasureError(f"edge {k}: capacitors read at {hold['hold']}, not just before {hold['t']}")
-        if k and abs(hold["t"] - holds[k - 1]["t"] - tclk) > tclk / 10:
+        if k > first and abs(hold["t"] - holds[k - 1]["t"] - tclk) > tclk / 10:
             raise MeasureError(f"edge {k}: sampling instant {hold['t']} is not a clock after the last")
 
 
