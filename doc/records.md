@@ -170,7 +170,7 @@ least-squares line of code on input over the 30 inner levels, against the ideal 
 through code 127.5 at 0 V with one code per LSB. The end levels are left out because
 their codes clip.
 
-Made by `make mismatch` on 2026-12-23 at commit c2cf958 with uncommitted changes in `Makefile`, `benches/converter.inc`, `benches/levels.inc`, `benches/model/convert_bench.py`, `benches/model/tone_bench.py`, `benches/overrange.sp`, `benches/overrange_levels.inc`, `benches/tone.py`, `benches/transfer.py`, `records/tone.toml`, `scripts/couplings.py`, `scripts/levels.py`, `scripts/records.py`, `tests/cases/`, `tests/test_couplings.py`, `tests/test_records.py`, `tests/test_tone.py`, `tests/test_transfer.py`. The runs took 88.1 CPU-minutes (user plus system time) in all.
+Made by `make mismatch` on 2026-12-24 at commit 0f3dfaf with uncommitted changes in `benches/overrange.sp`. The runs took 100.0 CPU-minutes (user plus system time) in all.
 
 The runs simulated the extracted core.
 
@@ -189,12 +189,12 @@ The ramp of 0.03125 LSB a step resolves the gain error to 0.018%, the offset to 
 
 | Devices | Seed | Largest code error (LSB) | Offset (LSB) | Gain error (%) | Model against transistors (LSB) | Offset, fitted model (LSB) | Gain error, fitted model (%) | INL after offset and gain (LSB) | DNL after offset and gain (LSB) |
 |---|---|---|---|---|---|---|---|---|---|
-| nominal devices | none | 1 | +0.00 | +0.87 | 1 | +0.05 | +0.537 | 0.25 | 0.23 |
-| seed 1 | 1 | 3 | -2.67 | +0.53 | 1 | -2.67 | +0.540 | 0.31 | 0.26 |
-| seed 2 | 2 | 2 | -0.63 | +0.75 | 1 | -0.74 | +0.550 | 0.27 | 0.29 |
-| seed 3 | 3 | 4 | +3.10 | +0.58 | 1 | +3.14 | +0.498 | 0.28 | 0.26 |
-| seed 4 | 4 | 1 | -0.67 | +0.53 | 1 | -0.76 | +0.516 | 0.30 | 0.26 |
-| seed 5 | 5 | 3 | -2.53 | +0.61 | 1 | -2.52 | +0.526 | 0.26 | 0.23 |
+| nominal devices | none | 0 | +0.00 | +0.00 | 0 | +0.06 | +0.029 | 0.09 | 0.09 |
+| seed 1 | 1 | 4 | -4.00 | +0.00 | 0 | -3.88 | +0.033 | 0.08 | 0.12 |
+| seed 2 | 2 | 0 | +0.00 | +0.00 | 0 | -0.29 | +0.036 | 0.15 | 0.19 |
+| seed 3 | 3 | 2 | -2.00 | +0.00 | 0 | -1.60 | +0.015 | 0.04 | 0.03 |
+| seed 4 | 4 | 1 | -0.70 | +0.36 | 1 | -0.49 | +0.041 | 0.10 | 0.06 |
+| seed 5 | 5 | 2 | +1.87 | +0.24 | 1 | +1.65 | +0.038 | 0.09 | 0.12 |
 <!-- end mismatch -->
 
 <!-- tone -->
@@ -216,10 +216,10 @@ nets a and b is moved by replacing it with C from a to vss and C from b to vss, 
 every net keeps its load. `make couplings` builds the layout and renews this section,
 and runs two simulations at a time.
 
-Made by `make couplings` on 2026-12-23 at commit c2cf958 with uncommitted changes in `Makefile`, `benches/converter.inc`, `benches/levels.inc`, `benches/model/convert_bench.py`, `benches/model/tone_bench.py`, `benches/overrange.sp`, `benches/overrange_levels.inc`, `benches/tone.py`, `benches/transfer.py`, `doc/records.md`, `records/tone.toml`, `scripts/couplings.py`, `scripts/levels.py`, `scripts/records.py`, `tests/cases/`, `tests/test_couplings.py`, `tests/test_records.py`, `tests/test_tone.py`, `tests/test_transfer.py`. The runs took 41.1 CPU-minutes (user plus system time) in all.
+Made by `make couplings` on 2026-12-24 at commit b234130. The runs took 54.0 CPU-minutes (user plus system time) in all.
 
-The netlist is `build/couplings/extract/core.spice` (sha256 ca6e95a1d89b), the Magic C-only extraction of the drawn
-core. It holds 1215 coupling capacitors, and 150 of them touch a summing-side net (251.6 fF in all).
+The netlist is `build/couplings/extract/core.spice` (sha256 4f7431253a7e), the Magic C-only extraction of the drawn
+core. It holds 1026 coupling capacitors, and 128 of them touch a summing-side net (267.1 fF in all).
 Each run simulates the residue bench at tt on a copy of it, through the `extracted` key
 of the core's cell in a copy of the sign-off configuration, with every other block on
 its schematic. Copies, configurations and run folders are under build/couplings/, and
@@ -245,12 +245,12 @@ The two ends of a coupling between two summing-side nets give the same class.
 
 | Class | Other net | Couplings | Total (fF) | Own plates (fF) |
 |---|---|---|---|---|
-| like Cs | The stage's own Cs plate, or its DAC nets, which step with the plate when the reference is selected. For a shared summing node, the stage that owns the other net. | 8 | 60.39 | 59.97 |
-| like Cf | The stage's own Cf plate, or the amplifier output, which the feedback plate joins during amplify. | 20 | 67.34 | 60.32 |
-| previous sample | A top plate, Cs, Cf or DAC net of the other stage, a top plate seen from a shared summing node, or the stage's sampled inputs. The other net holds or settles to the other stage's residue during the window, and the inputs already track the next sample. | 36 | 36.97 | |
-| summing-node load | Another summing-side net of the same stage that is not a top plate of the other stage (the twin top plate, or the summing nodes among themselves). Its charge follows the amplifier's input error in the same window, as an input load does. | 4 | 4.07 | |
+| like Cs | The stage's own Cs plate, or its DAC nets, which step with the plate when the reference is selected. For a shared summing node, the stage that owns the other net. | 4 | 66.41 | 66.41 |
+| like Cf | The stage's own Cf plate, or the amplifier output, which the feedback plate joins during amplify. | 6 | 66.04 | 66.00 |
+| previous sample | A top plate, Cs, Cf or DAC net of the other stage, a top plate seen from a shared summing node, or the stage's sampled inputs. The other net holds or settles to the other stage's residue during the window, and the inputs already track the next sample. | 16 | 26.68 | |
+| summing-node load | Another summing-side net of the same stage that is not a top plate of the other stage (the twin top plate, or the summing nodes among themselves). Its charge follows the amplifier's input error in the same window, as an input load does. | 4 | 3.19 | |
 | amplifier-internal | A net inside amplifier 1 other than its outputs. | 14 | 2.66 | |
-| single-ended line | Phases, decisions and the DAC decode, references and vcm, bias and supplies. | 68 | 80.21 | |
+| single-ended line | Phases, decisions and the DAC decode, references and vcm, bias and supplies. | 84 | 102.15 | |
 
 Own plates are a top plate's couplings to its own stage's Cs or Cf plate on the
 same side, the edge field of the capacitor itself. They are part of Cs and Cf,
@@ -265,9 +265,9 @@ together. Moving a Cs-like coupling without its Cf-like twin changes the
 capacitor ratio, so the own plates are moved as one group of their own.
 
 The two controls change nothing that the circuit can see, yet they move a single
-sample's error by up to 0.073 LSB where its decision stays the same, and the
-residue error by up to 0.071 LSB.
-In 1 of their samples the decision differs from the extracted core's, so
+sample's error by up to 0.008 LSB where its decision stays the same, and the
+residue error by up to 0.018 LSB.
+In 2 of their samples the decision differs from the extracted core's, so
 the residue takes the other sign (a sample at 147 mV lies within the
 comparators' offset of the threshold).
 A group's figure is only telling where it differs from the extracted core's by
@@ -275,23 +275,23 @@ clearly more than that.
 
 | Group | Couplings | Total (fF) | Residue error (LSB) | Signed errors in LSB (decisions) | Run | CPU-min |
 |---|---|---|---|---|---|---|
-| none (the extracted core) | 0 | 0.00 | 0.3415 | +0.198 (+1), +0.342 (+1), -0.061 (-1), -0.243 (-1) | `build/couplings/none/run` | 2.6 |
-| like Cs, own plates left | 4 | 0.43 | 0.2181 | +0.166 (+1), +0.218 (+1), -0.031 (-1), -0.163 (-1) | `build/couplings/cs/run` | 2.4 |
-| like Cf, own plates left | 16 | 7.02 | 0.3305 | +0.010 (0), +0.330 (+1), -0.127 (-1), -0.294 (-1) | `build/couplings/cf/run` | 2.1 |
-| top plates to their own Cs and Cf plates | 8 | 120.29 | 0.2386 | +0.114 (+1), +0.239 (+1), +0.008 (-1), -0.178 (-1) | `build/couplings/own/run` | 2.2 |
-| previous sample | 36 | 36.97 | 0.1047 | +0.057 (+1), +0.105 (+1), +0.043 (-1), -0.028 (-1) | `build/couplings/previous/run` | 2.5 |
-| previous sample, other nets than summing-side ones | 24 | 5.76 | 0.2217 | +0.208 (+1), +0.222 (+1), -0.076 (-1), -0.202 (-1) | `build/couplings/previous_far/run` | 2.3 |
-| previous sample, top plates to the other stage's top plates | 4 | 10.36 | 0.3183 | +0.163 (+1), +0.318 (+1), -0.100 (-1), -0.217 (-1) | `build/couplings/previous_tops/run` | 2.1 |
-| previous sample, summing nodes to top plates | 8 | 20.85 | 0.1423 | +0.044 (+1), +0.142 (+1), +0.042 (-1), -0.090 (-1) | `build/couplings/previous_shared/run` | 2.2 |
-| summing-node load | 4 | 4.07 | 0.2803 | +0.199 (+1), +0.280 (+1), +0.102 (0), -0.191 (-1) | `build/couplings/summing/run` | 2.5 |
-| amplifier-internal | 14 | 2.66 | 0.3025 | +0.190 (+1), +0.303 (+1), -0.065 (-1), -0.200 (-1) | `build/couplings/amplifier/run` | 2.1 |
-| single-ended lines | 60 | 21.95 | 0.2669 | +0.146 (+1), +0.227 (+1), -0.096 (-1), -0.267 (-1) | `build/couplings/line/run` | 2.2 |
-| every coupling between two signal nets | 279 | 567.88 | 0.1518 | -0.073 (0), +0.152 (+1), +0.015 (-1), -0.065 (-1) | `build/couplings/signal/run` | 3.0 |
-| every coupling that touches a summing-side net | 142 | 193.38 | 0.0743 | +0.002 (+1), +0.074 (+1), -0.024 (-1), -0.060 (-1) | `build/couplings/touching/run` | 2.6 |
-| couplings among summing-side nets alone | 16 | 35.28 | 0.1607 | +0.027 (+1), +0.142 (+1), +0.161 (0), -0.087 (-1) | `build/couplings/among/run` | 2.9 |
-| summing-side nets to Cs and Cf plates | 32 | 124.80 | 0.2438 | +0.100 (+1), +0.244 (+1), -0.039 (-1), -0.134 (-1) | `build/couplings/plates/run` | 2.7 |
-| control: every coupling to vdd | 74 | 188.82 | 0.2710 | +0.157 (+1), +0.271 (+1), +0.083 (0), -0.232 (-1) | `build/couplings/control_vdd/run` | 2.6 |
-| control: every coupling scaled by 1 + 1e-6 | 1215 | 2176.38 | 0.3017 | +0.205 (+1), +0.302 (+1), -0.134 (-1), -0.201 (-1) | `build/couplings/control_scaled/run` | 2.3 |
+| none (the extracted core) | 0 | 0.00 | 0.1152 | -0.115 (0), +0.007 (+1), +0.034 (0), -0.097 (-1) | `build/couplings/none/run` | 3.1 |
+| like Cs, own plates left | 0 | 0.00 | 0.1152 | -0.115 (0), +0.007 (+1), +0.034 (0), -0.097 (-1) | `build/couplings/cs/run` | 3.1 |
+| like Cf, own plates left | 2 | 0.04 | 0.1147 | -0.115 (0), +0.006 (+1), +0.034 (0), -0.096 (-1) | `build/couplings/cf/run` | 3.5 |
+| top plates to their own Cs and Cf plates | 8 | 132.41 | 0.1331 | -0.133 (0), +0.031 (+1), +0.046 (0), -0.127 (-1) | `build/couplings/own/run` | 3.4 |
+| previous sample | 16 | 26.68 | 0.0759 | -0.076 (0), -0.032 (+1), -0.004 (0), -0.055 (-1) | `build/couplings/previous/run` | 3.1 |
+| previous sample, other nets than summing-side ones | 6 | 0.34 | 0.0777 | -0.076 (0), -0.034 (+1), -0.008 (0), -0.078 (-1) | `build/couplings/previous_far/run` | 3.2 |
+| previous sample, top plates to the other stage's top plates | 2 | 0.53 | 0.1150 | -0.115 (0), +0.006 (+1), +0.034 (0), -0.097 (-1) | `build/couplings/previous_tops/run` | 3.0 |
+| previous sample, summing nodes to top plates | 8 | 25.81 | 0.1165 | -0.116 (0), +0.010 (+1), +0.036 (0), -0.095 (-1) | `build/couplings/previous_shared/run` | 3.2 |
+| summing-node load | 4 | 3.19 | 0.1145 | -0.114 (0), +0.005 (+1), +0.037 (0), -0.090 (-1) | `build/couplings/summing/run` | 3.3 |
+| amplifier-internal | 14 | 2.66 | 0.1133 | -0.113 (0), +0.027 (+1), +0.028 (0), -0.095 (-1) | `build/couplings/amplifier/run` | 3.5 |
+| single-ended lines | 76 | 27.24 | 0.0798 | -0.080 (0), +0.041 (+1), +0.067 (0), -0.061 (-1) | `build/couplings/line/run` | 3.2 |
+| every coupling between two signal nets | 226 | 543.74 | 0.0963 | -0.087 (0), -0.009 (+1), -0.096 (-1), -0.081 (-1) | `build/couplings/signal/run` | 3.2 |
+| every coupling that touches a summing-side net | 120 | 192.21 | 0.0438 | -0.029 (0), +0.025 (+1), +0.032 (0), -0.044 (-1) | `build/couplings/touching/run` | 3.3 |
+| couplings among summing-side nets alone | 14 | 29.52 | 0.1180 | -0.117 (0), +0.009 (+1), +0.039 (0), -0.118 (-1) | `build/couplings/among/run` | 3.1 |
+| summing-side nets to Cs and Cf plates | 16 | 132.79 | 0.0875 | -0.087 (0), -0.015 (+1), -0.003 (0), -0.082 (-1) | `build/couplings/plates/run` | 3.0 |
+| control: every coupling to vdd | 77 | 216.08 | 0.0972 | -0.031 (+1), +0.001 (+1), +0.027 (0), -0.097 (-1) | `build/couplings/control_vdd/run` | 2.9 |
+| control: every coupling scaled by 1 + 1e-6 | 1026 | 2218.88 | 0.1143 | -0.114 (0), +0.006 (+1), -0.052 (-1), -0.089 (-1) | `build/couplings/control_scaled/run` | 3.0 |
 
 The signed errors are those of the four samples of the residue bench, at
 +147, +153, -147 and -153 mV in that order, each with stage 1's decision, from
@@ -305,10 +305,10 @@ and the stage's gain follows the ratio of the net Cs to the net Cf.
 
 | Stage | Side | Cs same side (fF) | Cs cross (fF) | Cf same side (fF) | Cf cross (fF) | Net Cs less net Cf (fF) |
 |---|---|---|---|---|---|---|
-| 1 | p | 22.379 | 0.121 | 22.488 | 0.244 | +0.014 |
-| 1 | n | 22.361 | 0.102 | 22.458 | 0.214 | +0.015 |
-| 2 | p | 7.614 | 0.101 | 7.686 | 0.213 | +0.040 |
-| 2 | n | 7.614 | 0.101 | 7.686 | 0.213 | +0.040 |
+| 1 | p | 24.228 | 0.000 | 24.141 | 0.000 | +0.087 |
+| 1 | n | 24.228 | 0.000 | 24.141 | 0.000 | +0.087 |
+| 2 | p | 8.975 | 0.000 | 8.860 | 0.018 | +0.133 |
+| 2 | n | 8.975 | 0.000 | 8.860 | 0.018 | +0.133 |
 
 ### Imbalances
 
@@ -321,31 +321,37 @@ top plate and its summing node) are matched against the mirror image of their
 coupling. A top plate's couplings to its own Cs and Cf plates are left to the
 capacitor table.
 
-The table gives the 19 largest differences above 0.05 fF, of 19 above it
-and 75 comparisons in all, from the extracted core.
+The table gives the 25 largest differences above 0.05 fF, of 34 above it
+and 70 comparisons in all, from the extracted core.
 Stage nets are shown by their MDAC name and stage number (topp1 is
 xstages_xstage1_topp), and dacp1 stands for every net between csp1 and its
 reference switches. Unnamed nets keep Magic's name, which holds their position.
 
 | Net | Other net | fF | Class | Matched by | Matching fF | Difference (fF) |
 |---|---|---|---|---|---|---|
-| topp2 | topp1 | 4.697 | previous sample | topp2 to topn1 | 0.484 | +4.212 |
-| topp1 | topp2 | 4.697 | previous sample | topp1 to topn2 | 0.499 | +4.197 |
-| topn1 | topp2 | 0.484 | previous sample | topn1 to topn2 | 4.681 | -4.197 |
-| topn2 | topp1 | 0.499 | previous sample | topn2 to topn1 | 4.681 | -4.182 |
-| topp1 | vdd | 1.536 | single-ended line | topn1 to vdd | 0.544 | +0.992 |
-| topp1 | vss | 8.584 | single-ended line | topn1 to vss | 9.465 | -0.882 |
 | ampp | vss | 1.409 | single-ended line | ampn to vss | 2.244 | -0.835 |
 | ampn | xamp_d1a | 0.435 | amplifier-internal | ampn to xamp_d1b | 0.003 | +0.432 |
+| topp1 | topp2 | 0.266 | previous sample | topp1 to topn2 | 0.000 | +0.266 |
+| topn1 | topp2 | 0.000 | previous sample | topn1 to topn2 | 0.266 | -0.266 |
+| topp2 | topp1 | 0.266 | previous sample | topp2 to topn1 | 0.000 | +0.266 |
+| topn2 | topp1 | 0.000 | previous sample | topn2 to topn1 | 0.266 | -0.266 |
 | ampp | xamp_d1a | 0.635 | amplifier-internal | ampp to xamp_d1b | 0.375 | +0.260 |
-| topp1 | p1b | 0.237 | single-ended line | topn1 to p1b | 0.000 | +0.237 |
-| topp1 | p2b | 0.570 | single-ended line | topn1 to p2b | 0.333 | +0.237 |
-| topp1 | p2 | 0.172 | single-ended line | topn1 to p2 | 0.320 | -0.149 |
-| topp2 | csp1 | 0.239 | previous sample | topp2 to csn1 | 0.091 | +0.148 |
-| topn2 | csp1 | 0.091 | previous sample | topn2 to csn1 | 0.239 | -0.148 |
-| topp1 | pgb | 0.085 | single-ended line | topn1 to pgb | 0.000 | +0.085 |
-| topp1 | p1 | 0.000 | single-ended line | topn1 to p1 | 0.080 | -0.080 |
-| topn2 | cfp1 | 0.178 | previous sample | topn2 to cfn1 | 0.240 | -0.062 |
-| topp2 | cfp1 | 0.240 | previous sample | topp2 to cfn1 | 0.179 | +0.062 |
-| topp2 | vdd | 0.518 | single-ended line | topn2 to vdd | 0.466 | +0.052 |
+| topp2 | vdd | 1.213 | single-ended line | topn2 to vdd | 1.000 | +0.213 |
+| topp1 | vdd | 1.094 | single-ended line | topn1 to vdd | 0.881 | +0.213 |
+| topp1 | vss | 14.317 | single-ended line | topn1 to vss | 14.107 | +0.211 |
+| topp1 | vrefn | 0.000 | single-ended line | topn1 to vrefn | 0.125 | -0.125 |
+| topp1 | vrefp | 0.125 | single-ended line | topn1 to vrefp | 0.000 | +0.125 |
+| topp1 | mid2 | 0.123 | single-ended line | topn1 to mid2 | 0.000 | +0.123 |
+| topp2 | mid2 | 0.123 | single-ended line | topn2 to mid2 | 0.005 | +0.118 |
+| topp2 | vrefn | 0.000 | single-ended line | topn2 to vrefn | 0.113 | -0.113 |
+| topp2 | vrefp | 0.113 | single-ended line | topn2 to vrefp | 0.000 | +0.113 |
+| topp2 | p1b | 0.310 | single-ended line | topn2 to p1b | 0.224 | +0.087 |
+| topp1 | p1b | 0.088 | single-ended line | topn1 to p1b | 0.002 | +0.086 |
+| topp1 | hi2 | 0.081 | single-ended line | topn1 to hi2 | 0.000 | +0.081 |
+| topp1 | hib2 | 0.080 | single-ended line | topn1 to hib2 | 0.000 | +0.080 |
+| topp1 | lo2 | 0.080 | single-ended line | topn1 to lo2 | 0.000 | +0.080 |
+| topp1 | lob2 | 0.080 | single-ended line | topn1 to lob2 | 0.000 | +0.080 |
+| topp1 | midb2 | 0.080 | single-ended line | topn1 to midb2 | 0.000 | +0.080 |
+| topp2 | hi2 | 0.080 | single-ended line | topn2 to hi2 | 0.000 | +0.080 |
+| topp2 | lo2 | 0.080 | single-ended line | topn2 to lo2 | 0.000 | +0.080 |
 <!-- end couplings -->
