@@ -41,6 +41,13 @@ switches grows with temperature and the phase is 8 times longer), is not
 yet found; the suspects are the stage's own switches and its CMFB capacitor
 set, which serves stage 2's phase alone.
 
+The same run with every coupling between two signal nets of the extracted
+core moved to ground (the copy that ``make couplings`` writes for its group
+``signal``, the same loads without the couplings) gave the same codes but
+one (level 29: 10 against 9, ideal 8) and
+the same 2 LSB, so the layout's couplings do not carry this memory: its
+cause is in the circuit.
+
 Status
 ------
 
