@@ -60,6 +60,23 @@ def worst_code_error(codes):
     return max(abs(error) for error in code_errors(codes))
 
 
+def parse_fields(line, keys):
+    """The 'key=value' numbers after a record line's index; every key in keys must be there."""
+    fields = {}
+    for item in line.split()[2:]:
+        key, _, value = item.partition("=")
+        try:
+            fields[key] = float(value)
+        except ValueError:
+            raise MeasureError(f"unreadable value in {line!r}") from None
+        if not math.isfinite(fields[key]):
+            raise MeasureError(f"{key} is not finite in {line!r}")
+    missing = [key for key in keys if key not in fields]
+    if missing:
+        raise MeasureError(f"line lacks {missing}: {line!r}")
+    return fields
+
+
 def parse_residues(text):
     """Records of the 'residue K vin=.. vres=.. hi=.. lo=.. vref=.. vdd=..' lines."""
     records = []
@@ -69,19 +86,7 @@ def parse_residues(text):
         match = RESIDUE_LINE.match(line.strip())
         if not match:
             raise MeasureError(f"unreadable residue line: {line!r}")
-        fields = {}
-        for item in match.group(2).split():
-            key, _, value = item.partition("=")
-            try:
-                fields[key] = float(value)
-            except ValueError:
-                raise MeasureError(f"unreadable value in {line!r}") from None
-            if not math.isfinite(fields[key]):
-                raise MeasureError(f"{key} is not finite in {line!r}")
-        missing = [key for key in RESIDUE_KEYS if key not in fields]
-        if missing:
-            raise MeasureError(f"residue line lacks {missing}: {line!r}")
-        records.append(fields)
+        records.append(parse_fields(line.strip(), RESIDUE_KEYS))
     if not records:
         raise MeasureError("no residue lines")
     return records

@@ -3,7 +3,7 @@
 import math
 import re
 
-from measure import MeasureError
+from measure import MeasureError, parse_fields
 
 HARMONICS = tuple(range(2, 10))
 LEAST_POINTS = 16
@@ -139,18 +139,7 @@ def parse_tone_lines(text):
         match = TONE_LINE.match(line.strip())
         if not match:
             raise MeasureError(f"unreadable tone line: {line!r}")
-        fields = {}
-        for item in match.group(2).split():
-            key, _, value = item.partition("=")
-            try:
-                fields[key] = float(value)
-            except ValueError:
-                raise MeasureError(f"unreadable value in {line!r}") from None
-            if not math.isfinite(fields[key]):
-                raise MeasureError(f"{key} is not a number in {line!r}")
-        missing = [key for key in TONE_KEYS if key not in fields]
-        if missing:
-            raise MeasureError(f"tone line lacks {missing}: {line!r}")
+        fields = parse_fields(line.strip(), TONE_KEYS)
         index = int(match.group(1))
         if index in samples:
             raise MeasureError(f"tone sample {index} appears twice")

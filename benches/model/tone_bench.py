@@ -10,7 +10,7 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import characterise as ch  # noqa: E402
 from model_bench import tone_at  # noqa: E402
-from measure import LSB, MeasureError  # noqa: E402
+from measure import LSB, MeasureError, parse_fields  # noqa: E402
 from tone import ToneFit, coherent_cycles, fit_codes  # noqa: E402
 from transfer import ideal_code  # noqa: E402
 
@@ -147,18 +147,7 @@ def parse_holds(output):
         match = HOLD_LINE.match(line.strip())
         if not match:
             raise MeasureError(f"unreadable hold line: {line.strip()}")
-        fields = {}
-        for item in match.group(2).split():
-            key, _, value = item.partition("=")
-            try:
-                fields[key] = float(value)
-            except ValueError:
-                raise MeasureError(f"unreadable value in {line.strip()}") from None
-            if not math.isfinite(fields[key]):
-                raise MeasureError(f"{key} is not finite in {line.strip()}")
-        missing = [key for key in HOLD_KEYS if key not in fields]
-        if missing:
-            raise MeasureError(f"hold line lacks {missing}: {line.strip()}")
+        fields = parse_fields(line.strip(), HOLD_KEYS)
         index = int(match.group(1))
         if index in holds:
             raise MeasureError(f"hold line {index} appears twice")
