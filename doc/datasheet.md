@@ -159,10 +159,14 @@ captured on the wrong clock edge (caught by the logic bench).
 The real-number model (`model/teapipe_model.sv`) follows the stage
 equation
 
-    residue = g ((1 + Cs/Cf) v - (Cs/Cf) D Vref_k) + offset + c u^3
+    residue = g ((1 + Cs/Cf) v - (Cs/Cf) D Vref_k) + offset + c u^3 + k w
 
-where u = 2v - D Vref is the ideal residue and g holds the finite loop gain
-and the incomplete settling at the end of the amplify phase. Stage 1 samples
+where u = 2v - D Vref is the ideal residue, g holds the finite loop gain
+and the incomplete settling at the end of the amplify phase, and k is the
+carry of an odd stage: the share of w, the residue that its shared
+amplifier held at the end of the previous phase (the even stage's, of the
+previous sample), that the stage keeps. An even stage's amplifier last held
+that stage's own input, which g already holds, so its carry is zero. Stage 1 samples
 v = vin - t(vin) dvin/dt, where the tracking delay t is a quadratic in the
 input level. Each comparator trips at its threshold plus an offset and a
 memory term that follows its last decision. A differential residue
@@ -178,7 +182,7 @@ model with the logic in Icarus:
 |---|---|
 | Cs/Cf of stages 1 and 2 | the extracted core's MIM devices and wiring between each top plate and its plates |
 | Cs/Cf of stages 3 to 6 | the MDAC schematic |
-| g, Vref_k, offset and c of each stage | a fit to every stage's residue in a whole-pipeline run of a full-scale tone at 7/16 of fs |
+| g, Vref_k, offset and c of each stage, and k of stages 1, 3 and 5 | a fit to every stage's residue in a whole-pipeline run of a full-scale tone at 7/16 of fs, with w read from the same run |
 | Tracking delay of stage 1 | the same fit, over sixteen samples that visit sixteen evenly spaced phases |
 | Comparator offset and memory | two slow ramps through the +Vref/4 threshold on the ladder's taps, at `reltol=1e-5` |
 | Noise of each stage | `.noise` of the sampling network and of the amplifier, stage 1, stage 2 and a pair stage |
@@ -196,8 +200,8 @@ comparator offset from the same ramps, and runs the noiseless model on the
 |---|---|
 | ![Model spectrum](model_spectrum.png) | ![Model DNL and INL](model_linearity.png) |
 
-Both plots come from `make plots` at tt (2026-12-23, commit 6e427c6):
-SNDR 48.69 dB, largest DNL 0.285 LSB and largest INL 0.217 LSB.
+Both plots come from `make plots` at tt (2026-12-24, commit d0d996e):
+SNDR 49.67 dB, largest DNL 0.063 LSB and largest INL 0.101 LSB.
 
 Note that the model does not carry the wrong comparator decisions that the
 whole-pipeline decks show at ngspice's default `reltol`, which are numerical
@@ -262,16 +266,29 @@ same analog circuits, so their rows do not include the model difference.
 
 The core (amplifier 1 with its gap-reset switches and CMFB, and the
 switches, capacitors and reference selection of stages 1 and 2) covers
-18990 µm² (96.71 µm by 196.36 µm, the bounding box of the GDS built in the
-clean-clone run of commit 3cb258b). Each stage's Cs and Cf units stand in a common-centroid array with
-a ring of dummies, the input pair is interdigitated, and the two sides are
-mirror images. It passes DRC and LVS in CI. The drawn core raises stage 1's
-residue error at tt from 0.068 LSB (schematic) to 0.342 LSB, mostly through
-couplings among its summing-side nets (`failures/core_summing_couplings.rst`).
+21815 µm² (93.08 µm by 234.37 µm, the bounding box of the GDS that
+`layout/core.tcl` builds, and signoff's figure core.area_um2 in the
+clean-clone run named under Results). From the top: stage 1's reference
+selection, the capacitor arrays of stage 1 (two rows) and stage 2 (one
+row) in a ring of grounded dummies with a dummy row between the stages,
+stage 2's reference selection, the summing-side switches in a row of their
+own, the stage switches, the CMFB switches, the amplifier and its Miller
+and CMFB capacitors. Each stage's Cs and Cf units stand in a
+common-centroid array, the input pair is interdigitated, and the two sides
+are mirror images. Each in-loop switch has an always-off dummy of its size
+from the same top plate to the other summing node, so that each top plate
+couples to both summing nodes equally
+(`failures/core_summing_couplings.rst`). It passes DRC and LVS in CI.
+
+Each output of amplifier 1 carries 99.7 fF of extracted wiring
+(`attempts/core_output_wiring.rst`), against an aim of 50 fF that three
+attempts did not reach; 21.6 fF of it is the fringe of the amplifier's own
+Miller capacitor. Stage 1's phase margin on the extracted core stays above
+66° at every corner (Results).
 
 ![Stage 1 residue](residue_settling.png)
 
 The residue plot shows stage 1's output through the residue bench's last
 four amplify phases (p2a high), at tt on the extracted core (`make plots`,
-2026-12-23, commit 6e427c6). Each threshold sample follows a full-scale
+2026-12-24, commit d0d996e, residue error 0.115 LSB). Each threshold sample follows a full-scale
 sample, and the gap reset starts every amplify phase from zero.
