@@ -270,3 +270,100 @@ six more cases (R13 to R18).
        loop gain 44.5 dB in the slow mode at ff_hot (31.9 dB before, on the
        schematic). The crossing at ff, 1.7 V, 125 C is in
        ``doc/records.md``.
+
+The drawn core, runs of the landed tree with DC levels and an input sequence
+kept outside the project, and transistor tone runs raised four more cases
+that this step mends (R19 to R21 and R25). R22 to R24 concern the drawing of
+the pair and are taken up with it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 30 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R19
+     - The drawn core's summing-side couplings gave the converter a gain
+       error: stage 1's residue error at tt was 0.342 LSB on the extracted
+       core against 0.068 LSB on its schematic, the gain error with nominal
+       devices +0.87%, and the code error 1 LSB at four corners.
+       Couplings from summing-side nets to the Cs and Cf plates matched
+       their twins to 0.02 fF, which does not cancel a coupling to a
+       differential pair of nets.
+     - serious
+     - Each in-loop switch has an always-off dummy of its size from the
+       same top plate to the other summing node, so each top plate couples
+       to both summing nodes equally; the summing-side switches stand in
+       a row of their own with a bus that holds only the top plates, the
+       summing nodes and vcm behind grounded shields; the two stages'
+       reference selections stand on the far sides of the array, and a
+       row of grounded dummy capacitors keeps stage 1's top plates from
+       stage 2's plates (``doc/failures/core_summing_couplings.rst``).
+       The output wiring came down from 120.8 to 99.7 fF a side, short of
+       the aim of 50 fF (``doc/attempts/core_output_wiring.rst``).
+     - The project row ``residue_margin`` (at most 0.2 LSB at every
+       corner, extracted core), ``code_error``, the convert bench's gain
+       error from its fitted stage transfers, and the coupling table of
+       ``make couplings`` in ``doc/records.md``. The couplings record
+       (2026-12-24, tt) gives 0.115 LSB on the extracted core and
+       0.044 LSB with every coupling that touches a summing-side net moved
+       to ground. In the clean-clone CI run of commit 2b72f3d
+       (2026-12-24) the residue error was at most 0.158 LSB (ff_hot,
+       0.115 at tt), the code error 0 at every corner, the gain error of
+       the convert bench's fitted model -0.042 to +0.044%, and stage 1's
+       phase margin on the extracted core at least 66.4 degrees.
+   * - R20
+     - A sample after an over-range one carried memory: the over-range
+       record missed by 3 LSB at ss_cold on a far-end level, and a
+       mid-scale level after ±0.65 V or ±0.7 V converted up to 2 LSB off
+       at ff_hot in the 0.5 MS/s mode.
+     - serious
+     - The amplifiers' bias is 1.5 times larger and a gap reset shorts
+       the Miller nodes, so a full-scale or clipped residue no longer
+       carries into the next phase
+       (``doc/failures/amplifier_settling_memory.rst``); the couplings of
+       R19 that carried the previous sample are gone.
+     - ``make overrange`` at tt, ss_cold and ff_hot in both modes,
+       extracted core (2026-12-24): every follower exact at tt and
+       ss_cold in both modes (up to 3 LSB off at ss_cold before), 1 LSB
+       at ff_hot at 4 MS/s and 2 LSB at ff_hot at 0.5 MS/s. The remaining
+       memory sits in stage 2's residue after a stage 2 residue near 1 V
+       (``doc/failures/overrange_follower_ff_hot.rst``), and the row
+       ``overrange_follower`` stays on ``signoff/pending``.
+   * - R21
+     - The mismatch record could not tell linearity from offset and gain:
+       integer codes at code centres cannot show a residual under half an
+       LSB.
+     - minor
+     - ``make mismatch`` gives each seed's INL and DNL once its own offset
+       and gain are removed, from the model fitted to that seed's own
+       transistor run, on a ramp of 16 points a code.
+     - ``make mismatch`` in ``doc/records.md`` (2026-12-24, tt, extracted
+       core): over the nominal devices and five seeds, INL at most
+       0.15 LSB and DNL at most 0.19 LSB once each seed's offset (-3.88 to
+       +1.65 LSB) and gain error (+0.015 to +0.041%) are removed, resolved
+       to 0.055 and 0.031 LSB.
+   * - R25
+     - The SNDR row was met by a model that did not reproduce the
+       transistors' distortion: a near-Nyquist tone on transistors gave
+       44.8 to 45.5 dB SINAD at ss_cold with 44 to 62% of the error power
+       in the third harmonic, while the model gave 48.5 to 49.6 dB on the
+       same instants.
+     - serious
+     - The cause was amplifier 1's slewing and slow settling after a
+       full-scale residue of the other sign, mended by the larger bias and
+       the Miller-node gap reset of R20. The model's stages gained a carry
+       term, the share of the shared amplifier's previous output that a
+       residue keeps, fitted at each corner from the model bench's
+       whole-pipeline run.
+     - ``make tone``: a 64-point tone at 31/64 of fs through the whole
+       converter on transistors with the extracted core at every corner in
+       both modes, against the model on the same instants (2026-12-24):
+       47.05 dB at ff_hot in the 0.5 MS/s mode and 48.25 to 50.59 dB
+       elsewhere, with the model within 0.91 dB of the transistors at
+       every corner and mode. The 47.5 dB aim is missed at ff_hot in the
+       0.5 MS/s mode (``doc/attempts/tone_ff_hot_slow.rst``). In CI the
+       model's sndr row gives 49.24 to 49.84 dB.

@@ -1,0 +1,39 @@
+Tone SINAD at ff_hot in the 0.5 MS/s mode, three attempts
+=========================================================
+
+The aim is a SINAD of at least 47.5 dB on a noiseless 64-point tone at
+31/64 of fs through the whole converter on transistors, at every corner in
+both modes (design review R25). The tone record (``make tone``, 2026-12-24,
+commit b234130 and its successors, extracted core) meets it everywhere but
+at ff_hot in the 0.5 MS/s mode: 47.05 dB, with 48% of the error power in
+the third harmonic, most of it in stage 1's residue (0.12 LSB of third
+harmonic, input-referred) and the rest in stage 2's. The model on the same
+instants gives 47.56 dB, so its fitted terms see the distortion. The same
+corner and mode is where amplifier 1's loop gain is lowest (45.3 dB,
+core_loop) and where the over-range follower misses
+(``failures/overrange_follower_ff_hot.rst``).
+
+Each attempt below changes one thing in a copy of ``netlist/ota.spice`` and
+runs the tone bench at ff_hot in the 0.5 MS/s mode with the core on its
+schematic (``signoff sim`` on a copy of the tone configuration without the
+core's layout, 2026-12-24), against the same run of the unchanged
+schematic. The schematic core gives 48.05 dB, so the drawn core costs about
+1 dB here.
+
+=====  ===================================================================  =========
+Try    Change to the amplifier (schematic core)                              SINAD, dB
+=====  ===================================================================  =========
+0      none                                                                  48.05
+1      gap-reset devices ``xgap`` and ``xgapz`` 5.7/1 instead of 5.7/0.5,    48.05
+       less off leakage across the first stage at 125 C
+2      second-stage sinks ``xsinka``, ``xsinkb`` 14.4/4 instead of 7.2/2,    47.80
+       twice their output resistance at the same current
+3      first-stage loads and ``xcdio`` 5/2 instead of 2.5/1, more            @TRY3@
+       first-stage gain at the same current
+=====  ===================================================================  =========
+
+Try 1 changed nothing, so the gap devices' leakage is not the cause. Try 2
+made it slightly worse. @RESULT@
+
+None of the tries was taken into the design, and the best figure on the
+extracted core stays 47.05 dB.

@@ -27,27 +27,64 @@ every bias current is divided by 8.
 
 ## Results
 
-The datasheet (`doc/datasheet.md`) gives every row of the specification at
-every corner, with the run that made each figure and whether it comes from
-the schematic, the extracted core or the model. It also covers the ports,
-timing, latency and the recorded runs outside CI.
+Each row of the specification, with its worst figure over the five corners
+(and both modes where the row holds both), from the clean-clone `.ci/run`
+of commit 2b72f3d (2026-12-24, empty HOME, 8 cores), which ended
+`SIGNOFF PASS` for both configurations. "Extracted core" means transistors
+with amplifier 1 and stages 1 and 2 simulated from the drawn layout
+(wiring capacitance, no wire resistance) and every other block from its
+schematic; "model" means the real-number model with parameters fitted to
+transistor runs at the same corner. The datasheet (`doc/datasheet.md`) gives
+every corner, the ports, timing and the records outside CI.
 
-In the clean-clone `.ci/run` of commit 3cb258b (2026-12-23, empty HOME,
-pinned to 2 cores with `taskset` as on a 2-core CI machine), both
-configurations signed off (`SIGNOFF PASS`): every row of the specification
-was met at every corner. `signoff/pending` holds one row, the over-range
-follower of the recorded over-range run (design review R8), which that record
-misses at ss_cold. Its figures equal those of the run of commit 54317b6 that the
-datasheet gives (signoff's table of every row at every corner, and every line
-that the convert and model benches printed at each corner, compared equal).
-In brief, at tt: code error 1 LSB over 32 levels on transistors with the
-extracted core, SNDR 48.7 dB and largest DNL 0.29 LSB from the model, model
-against transistors within 1 LSB, and 392 µW at 4 MS/s and 53 µW at 0.5 MS/s
-on transistors with the extracted core.
-The four planted faults were caught. The run took 142.5 CPU-minutes (user
-plus system time) and 79 minutes on the 2 cores, within the project's budget
-of 180 CPU-minutes. The specification's aim of 30 minutes for CI is not met
-(see the design review's case R3).
+| Row | Limit | Worst figure | At | Source |
+|---|---|---|---|---|
+| code_error: code error, 32 DC levels, 4 MS/s | ≤ 1 LSB | 0 | every corner | transistors, extracted core |
+| code_error_slow: code error, 32 DC levels, 0.5 MS/s | ≤ 1 LSB | 0 | tt (the row's corner) | transistors, extracted core |
+| residue_error: stage 1 residue error | ≤ 0.5 LSB | 0.158 | ff_hot | transistors, extracted core |
+| pm_stage1: amplifier 1, stage 1 loop | ≥ 60° | 66.5° | ff_hot, 4 MS/s | extracted core |
+| pm_stage2: amplifier 1, stage 2 loop | ≥ 60° | 72.6° | ff_hot, 4 MS/s | extracted core |
+| pm_stage3: amplifier 2, stage 3 loop | ≥ 60° | 76.3° | ff_hot, 4 MS/s | schematic with estimated wire loads |
+| pm_stage4: amplifier 2, stage 4 loop | ≥ 60° | 76.3° | ff_hot, 4 MS/s | schematic with estimated wire loads |
+| pm_stage5: amplifier 3, stage 5 loop | ≥ 60° | 75.7° | ff_hot, 4 MS/s | schematic with estimated wire loads |
+| pm_stage6: amplifier 3, stage 6 loop | ≥ 60° | 75.7° | ss_cold, 0.5 MS/s | schematic with estimated wire loads |
+| pm_cm: common-mode loops | ≥ 60° | 97.4° | ss_hot, 4 MS/s | schematic with estimated wire loads |
+| startup: bias settling after the supply ramp | ≤ 20 µs | 2.86 µs | ss_cold, 0.5 MS/s | schematic |
+| comparator_offset: 3σ of 50 mismatch samples | ±30 mV | -18.3 to +20.8 mV | tt | schematic |
+| power_fast: power at 4 MS/s | ≤ 1500 µW | 544.5 µW | tt (the row's corner) | transistors, extracted core |
+| power_slow: power at 0.5 MS/s | ≤ 200 µW | 72.1 µW | tt (the row's corner) | transistors, extracted core |
+| sndr: SNDR near Nyquist, with noise | ≥ 46 dB | 49.24 dB | ss_cold | model |
+| dnl: largest DNL (stretch) | ≤ 0.5 LSB | 0.189 LSB | ff_hot | model |
+| model_match: model against transistors, 32 levels | ≤ 1 LSB | 0 | every corner | model and extracted core |
+| cap_matching: stage 1 Cs/Cf, σ of 30 samples (stretch) | no bound | 0.038% | tt | extracted core |
+| logic_failures: logic against the model's codes | 0 | 0 | logic bench | Icarus |
+| logic_unknown: outputs unknown after reset | 0 | 0 | logic bench | Icarus |
+| flow_violations: route and antenna violations | 0 | 0 | flow | OpenROAD flow |
+| setup_slack_slow | ≥ 0 ns | 74.09 ns | kit's slow Liberty corner | OpenROAD flow |
+| setup_slack_fast | ≥ 0 ns | 74.62 ns | kit's fast Liberty corner | OpenROAD flow |
+| hold_slack_slow | ≥ 0 ns | 0.267 ns | kit's slow Liberty corner | OpenROAD flow |
+| hold_slack_fast | ≥ 0 ns | 0.160 ns | kit's fast Liberty corner | OpenROAD flow |
+
+The project's own rows hold the margins beyond the specification: stage 1's
+residue error at most 0.2 LSB (worst 0.158 LSB at ff_hot), amplifier 1's
+stage 1 phase margin on the extracted core alone at least 60° (worst 66.4°
+at ff_hot) and its loop gain at least 42 dB (worst 45.3 dB at ff_hot in the
+0.5 MS/s mode), and the phases, the switches and amplifier 2's own loop.
+
+`signoff/pending` holds one row, the over-range follower of the recorded
+over-range run (design review R8 and R20), which misses by 2 LSB at ff_hot in
+the 0.5 MS/s mode on the extracted core (`make overrange`, 2026-12-24).
+Outside CI, the transistor tone record (`make tone`, 2026-12-24, extracted
+core, no noise) gives 48.25 to 50.59 dB SINAD near Nyquist at every corner
+in both modes but ff_hot at 0.5 MS/s, where it gives 47.05 dB against the
+design review's aim of 47.5 dB; the model is within 0.91 dB of it on the
+same instants everywhere.
+The four planted faults were caught. The run took 199.9 CPU-minutes (user
+plus system time) and 79.7 minutes on 8 cores while the project's recorded
+runs shared the machine (up to 12 simulations on its 8 cores), which is over
+the project's budget of 180 CPU-minutes; a run on a quiet machine is
+recorded in the closing note of the issue that this commit serves. The
+specification's aim of 30 minutes is not met (design review R3 and R22).
 
 ## Layout
 
@@ -55,11 +92,13 @@ of 180 CPU-minutes. The specification's aim of 30 minutes for CI is not met
 
 The core (amplifier 1 with its gap-reset switches and CMFB, and the switches,
 capacitors and reference selection of stages 1 and 2) is drawn by
-`layout/core.tcl` in Magic and covers 18990 um^2 (96.71 um by 196.36 um, the
-bounding box of the GDS that the clean-clone run of commit 3cb258b built). Each stage's Cs and Cf
-units stand in a common-centroid array with a ring of dummies, the input pair
-is interdigitated (ABBA), and the loads, the second stage and every bus are
-mirrored about the differential axis. `make layout` builds
+`layout/core.tcl` in Magic and covers 21815 um^2 (93.08 um by 234.37 um, the
+bounding box of the GDS that the clean-clone run of commit 2b72f3d built).
+Each stage's Cs and Cf units stand in a common-centroid array with a ring of
+dummies, the input pair is interdigitated (ABBA), and the loads, the second
+stage and every bus are mirrored about the differential axis. The
+summing-side switches stand in a row of their own, each in-loop switch with
+an always-off dummy to the other summing node. `make layout` builds
 `build/layout/core.gds`, and `make layout-png` redraws the picture.
 
 ## Circuits
@@ -139,9 +178,12 @@ means that everything that failed is on the pending list in
 
 - `doc/datasheet.md` is the user guide, with the results of every row.
 - `doc/records.md` holds the recorded runs outside CI: the crossings of the
-  specification's ranges, the over-range recovery and the whole converter
-  with mismatch.
+  specification's ranges, the over-range recovery, the whole converter
+  with mismatch, the transistor tone against the model, and the summing-side
+  couplings of the drawn core.
 - `doc/design_review.rst` holds the design review of the plan, with each
   failing case and the check that covers it.
 - `doc/failures/` holds a short note on each design failure met so far, with
-  its cause and fix.
+  its cause and fix, or its status where it is not yet mended.
+- `doc/attempts/` holds the recorded attempts at a target still missed, with
+  the best figure of each.

@@ -56,19 +56,17 @@ falling, half a period after each decision.
 
 ## Power
 
-The analog part draws about 390 µW from the supply and the references at
-4 MS/s and about 53 µW at 0.5 MS/s at tt (table below). The logic adds
+The analog part draws about 545 µW from the supply and the references at
+4 MS/s and about 72 µW at 0.5 MS/s at tt (table below). The logic adds
 15.4 µW at 4 MS/s by the flow's power report at its slow corner (20.5 µW at
 its fast corner), from the routed netlist of the flow bench (`signoff sim`,
 2026-12-23, commit 202446a).
 
 ## Results
 
-The figures below come from the clean-clone `.ci/run` of commit 54317b6 on
-2026-12-23, which runs `signoff run` on every configuration in `signoff/`.
-The clean-clone run of commit 3cb258b on 2 cores gave the same figures:
-signoff's table of every row at every corner, and every line that the convert
-and model benches printed at each corner, compared equal.
+The figures below come from the clean-clone `.ci/run` of commit 2b72f3d on
+2026-12-24 (8 cores, empty HOME), which runs `signoff run` on every
+configuration in `signoff/` and ended `SIGNOFF PASS` for both.
 The 4 MS/s mode is slow = 0. The corners are tt (1.8 V, 27 °C), ss_hot
 (1.7 V, 125 °C), ss_cold (1.7 V, -40 °C), ff_cold (1.9 V, -40 °C) and ff_hot
 (1.9 V, 125 °C), with the resistors and capacitors moved as the PDK pairs
@@ -81,39 +79,56 @@ Source column says which, and names the model where a figure comes from it.
 
 | Row | Limit | Source | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|---|
-| Code error, 32 levels at 4 MS/s (convert) | ≤ 1 LSB | extracted core | 1 | 1 | 0 | 1 | 1 |
-| Code error, 32 levels at 0.5 MS/s (convert_slow) | ≤ 1 LSB | extracted core | 1 | | | | |
-| Model against transistors, 32 levels at 4 MS/s (convert) | ≤ 1 LSB | model and extracted core | 1 | 1 | 1 | 1 | 1 |
-| SNDR at 511/1024 of fs (model) | ≥ 46 dB | model | 48.69 | 49.08 | 48.54 | 48.15 | 48.35 |
-| Largest DNL, stretch row (model) | ≤ 0.5 LSB | model | 0.285 | 0.191 | 0.251 | 0.288 | 0.349 |
-| Model against transistors, 16 tracked samples (model) | ≤ 0.5 LSB | model and extracted core | 0.114 | 0.094 | 0.238 | 0.089 | 0.104 |
-| Stage 1 residue error, input-referred (residue) | ≤ 0.5 LSB | extracted core | 0.342 | 0.262 | 0.291 | 0.313 | 0.328 |
-| Power at 4 MS/s (convert) | ≤ 1500 µW | extracted core | 392 | 396 | 275 | 418 | 667 |
-| Power at 0.5 MS/s (convert_slow) | ≤ 200 µW | extracted core | 53.4 | | | | |
+| Code error, 32 levels at 4 MS/s (convert) | ≤ 1 LSB | extracted core | 0 | 0 | 0 | 0 | 0 |
+| Code error, 32 levels at 0.5 MS/s (convert_slow) | ≤ 1 LSB | extracted core | 0 | | | | |
+| Model against transistors, 32 levels at 4 MS/s (convert) | ≤ 1 LSB | model and extracted core | 0 | 0 | 0 | 0 | 0 |
+| SNDR at 511/1024 of fs (model) | ≥ 46 dB | model | 49.67 | 49.59 | 49.24 | 49.84 | 49.31 |
+| Largest DNL, stretch row (model) | ≤ 0.5 LSB | model | 0.063 | 0.063 | 0.063 | 0.126 | 0.189 |
+| Model against transistors, 16 tracked samples (model) | ≤ 0.5 LSB | model and extracted core | 0.042 | 0.027 | 0.075 | 0.042 | 0.049 |
+| Stage 1 residue error, input-referred (residue) | ≤ 0.5 LSB | extracted core | 0.115 | 0.113 | 0.090 | 0.114 | 0.158 |
+| Stage 1 residue margin, project row (residue) | ≤ 0.2 LSB | extracted core | 0.115 | 0.113 | 0.090 | 0.114 | 0.158 |
+| Power at 4 MS/s (convert) | ≤ 1500 µW | extracted core | 544.5 | 548.0 | 370.3 | 579.4 | 904.1 |
+| Power at 0.5 MS/s (convert_slow) | ≤ 200 µW | extracted core | 72.1 | | | | |
 
 The 0.5 MS/s code error and power are held at tt alone, and the power at
 4 MS/s is specified at tt, so the other corners are shown for information.
+
+The convert bench also fits the model to its own transistor codes (nine
+levels off the code centres) and places every code transition of that
+fitted model on a ramp of 1/32 LSB a step, which resolves the gain error to
+0.018%, the offset to 0.016 LSB and the INL to 0.055 LSB. With nominal
+devices the converter's gain error and the linearity left after offset and
+gain are:
+
+| Figure (convert, fitted model) | tt | ss_hot | ss_cold | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| Gain error (%) | +0.029 | +0.001 | +0.015 | +0.044 | -0.042 |
+| Offset at 0 V (LSB) | +0.056 | +0.053 | +0.067 | +0.066 | +0.061 |
+| INL after offset and gain (LSB) | 0.087 | 0.086 | 0.085 | 0.079 | 0.169 |
+| DNL after offset and gain (LSB) | 0.094 | 0.063 | 0.125 | 0.125 | 0.219 |
+
 The model's parameters at each corner, as the model bench fitted them:
 
 | Parameter | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| Stage 1 tracking delay at mid-scale (ns) | 0.73 | 1.21 | 1.61 | 0.43 | 0.54 |
+| Stage 1 tracking delay at mid-scale (ns) | 0.77 | 1.29 | 1.72 | 0.44 | 0.56 |
+| Stage 1 carry (mV/V) | +0.20 | +0.67 | +0.46 | -0.38 | +0.24 |
 | Comparator offset on the ladder's taps (mV) | -18.9 | -14.9 | -19.4 | -23.8 | -17.8 |
-| Stage 1 input-referred noise (µV rms) | 206 | 227 | 159 | 190 | 258 |
-| Pair stage input-referred noise (µV rms) | 262 | 283 | 214 | 256 | 330 |
+| Stage 1 input-referred noise (µV rms) | 209 | 228 | 162 | 194 | 262 |
+| Pair stage input-referred noise (µV rms) | 266 | 285 | 217 | 259 | 335 |
 
 ### Amplifiers, bias and phases
 
 | Row | Limit | Source | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|---|
-| Worst differential phase margin, 4 MS/s (stability) | ≥ 60° | extracted core (stages 1, 2), schematic (3 to 6) | 67.6 (stage 1) | 68.3 (stage 1) | 76.2 (stage 1) | 70.3 (stage 1) | 65.8 (stage 1) |
-| Worst differential phase margin, 0.5 MS/s (stability) | ≥ 60° | extracted core (stages 1, 2), schematic (3 to 6) | 74.4 (stage 1) | 73.9 (stage 1) | 79.6 (stage 1) | 79.2 (stage 1) | 75.8 (stage 1) |
-| Common-mode phase margin, 4 MS/s (stability) | ≥ 60° | schematic, with estimated wire loads | 100.8 | 98.9 | 105.1 | 103.6 | 101.5 |
-| Common-mode phase margin, 0.5 MS/s (stability) | ≥ 60° | schematic, with estimated wire loads | 106.9 | 102.1 | 119.9 | 117.9 | 105.7 |
-| Amplifier 2 alone, phase margin, 4 MS/s (pair_loop) | ≥ 60° | schematic | 81.2 | 75.9 | 103.0 | 92.2 | 74.3 |
-| Amplifier 2 alone, phase margin, 0.5 MS/s (pair_loop) | ≥ 60° | schematic | 92.7 | 81.9 | 112.2 | 115.8 | 81.4 |
-| Bias settling after the supply ramp, 4 MS/s (startup) | ≤ 20 µs | schematic | 0 | 0 | 0.016 | 0 | 0 |
-| Bias settling after the supply ramp, 0.5 MS/s (startup) | ≤ 20 µs | schematic | 1.07 | 0.98 | 1.87 | 1.03 | 0.63 |
+| Worst differential phase margin, 4 MS/s (stability) | ≥ 60° | extracted core (stages 1, 2), schematic (3 to 6) | 69.6 (stage 1) | 69.8 (stage 1) | 79.4 (stage 1) | 71.5 (stage 1) | 66.5 (stage 1) |
+| Worst differential phase margin, 0.5 MS/s (stability) | ≥ 60° | extracted core (stages 1, 2), schematic (3 to 6) | 77.0 (stage 1) | 75.9 (stage 1) | 75.7 (stage 6) | 81.6 (stage 6) | 76.6 (stage 1) |
+| Common-mode phase margin, 4 MS/s (stability) | ≥ 60° | schematic, with estimated wire loads | 100.4 | 97.4 | 105.1 | 102.9 | 100.3 |
+| Common-mode phase margin, 0.5 MS/s (stability) | ≥ 60° | schematic, with estimated wire loads | 108.3 | 103.1 | 122.9 | 120.3 | 105.6 |
+| Amplifier 2 alone, phase margin, 4 MS/s (pair_loop) | ≥ 60° | schematic | 83.3 | 78.5 | 104.8 | 91.5 | 76.2 |
+| Amplifier 2 alone, phase margin, 0.5 MS/s (pair_loop) | ≥ 60° | schematic | 96.3 | 84.5 | 92.6 | 98.5 | 83.5 |
+| Bias settling after the supply ramp, 4 MS/s (startup) | ≤ 20 µs | schematic | 0 | 0 | 0.023 | 0 | 0 |
+| Bias settling after the supply ramp, 0.5 MS/s (startup) | ≤ 20 µs | schematic | 1.41 | 1.28 | 2.86 | 1.32 | 0.84 |
 | Comparator offset, 3σ of 50 mismatch samples (offset) | ±30 mV | schematic | -18.3 to 20.8 | | | | |
 | Largest switch Ron times 200 fF over 0.5 to 1.3 V (tgate) | ≤ 10 ns | schematic | 0.41 | 0.58 | 0.82 | 0.28 | 0.33 |
 | Non-overlap gap, shorter and longer (phases) | 3 to 12 ns | schematic | 7.00, 7.01 | 10.52, 10.59 | 10.24, 10.39 | 5.06, 5.10 | 5.49, 5.56 |
@@ -130,13 +145,15 @@ and two rows on the extracted core alone:
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| Amplifier 1 stage 1 phase margin, 4 MS/s (core_loop) | ≥ 60° | 67.3 | 68.1 | 75.9 | 70.0 | 65.6 |
-| Amplifier 1 stage 1 phase margin, 0.5 MS/s (core_loop) | ≥ 60° | 74.2 | 73.7 | 79.4 | 79.0 | 75.6 |
-| Amplifier 1 stage 1 loop gain at 1 kHz, 4 MS/s (core_loop) | ≥ 42 dB | 57.6 | 56.4 | 57.9 | 57.7 | 50.6 |
-| Amplifier 1 stage 1 loop gain at 1 kHz, 0.5 MS/s (core_loop) | ≥ 42 dB | 53.8 | 52.3 | 53.5 | 54.1 | 44.5 |
+| Amplifier 1 stage 1 phase margin, 4 MS/s (core_loop) | ≥ 60° | 69.4 | 69.8 | 79.1 | 71.2 | 66.4 |
+| Amplifier 1 stage 1 phase margin, 0.5 MS/s (core_loop) | ≥ 60° | 76.8 | 75.9 | 84.7 | 82.0 | 76.6 |
+| Amplifier 1 stage 1 loop gain at 1 kHz, 4 MS/s (core_loop) | ≥ 42 dB | 57.6 | 56.3 | 58.2 | 57.7 | 50.5 |
+| Amplifier 1 stage 1 loop gain at 1 kHz, 0.5 MS/s (core_loop) | ≥ 42 dB | 54.3 | 53.0 | 54.0 | 54.5 | 45.3 |
 
-The capacitor matching of the drawn core, a stretch row, is 0.033% (standard
-deviation of stage 1's Cs/Cf over 30 mismatch samples at tt, extracted core).
+The capacitor matching of the drawn core, a stretch row, is 0.038% (standard
+deviation of stage 1's Cs/Cf over 30 mismatch samples at tt, extracted core);
+signoff notes that this bench's operating point converged only through
+ngspice's transient fallback.
 
 ### Logic
 
@@ -247,18 +264,39 @@ high:
 
 ## Records outside CI
 
-`records.md` holds the crossings, the over-range recovery and the whole
-converter with mismatch. They were made before the model was built, with the
-same analog circuits, so their rows do not include the model difference.
+`records.md` holds runs that take too long for CI, each with the commit and
+date that made it. All but the crossings were made on the current circuit
+and layout; the transistor runs simulate the extracted core.
 
-- Crossings: every row was met at the four crossings, with the worst stage 1
-  phase margin 63.9° at ss with passives low, 1.7 V and 125 °C.
-- Over-range: every ±0.65 V and ±0.7 V level clipped to 0 or 255 at tt and
-  ss_cold, and the following mid-scale level was within 1 LSB. Levels near
-  a threshold or at the far end that follow an over-range level were off by
-  up to 3 LSB at ss_cold (1 LSB at tt). This stays on the pending list.
-- Mismatch: over five seeds at tt, the code error was 1 to 4 LSB, with
-  offsets of -2.7 to +3.1 LSB and gain errors of +0.53 to +0.87%.
+- Tone (`make tone`, 2026-12-24): a coherent 64-point tone at 31/64 of fs,
+  0.595 V peak, through the whole converter on transistors without noise,
+  SINAD from a sine fit of the codes, against the model on the same
+  instants with the parameters that the model bench fitted at that corner
+  and mode. The transistors gave 48.25 to 50.59 dB at every corner in both
+  modes except ff_hot at 0.5 MS/s, 47.05 dB, against an aim of 47.5 dB
+  (`attempts/tone_ff_hot_slow.rst`); the model was within 0.91 dB of the
+  transistors everywhere, and the quantiser alone on the same instants
+  gives 48.8 to 51.0 dB.
+- Over-range (`make overrange`, 2026-12-24, tt, ss_cold and ff_hot in both
+  modes): every ±0.65 V and ±0.7 V level clipped to 0 or 255, and every
+  following level converted exactly at tt and ss_cold. At ff_hot a level
+  after ±0.7 V was off by 1 LSB at 4 MS/s and by up to 2 LSB at 0.5 MS/s.
+  The memory sits in stage 2's residue (`failures/overrange_follower_ff_hot.rst`)
+  and stays on the pending list.
+- Mismatch (`make mismatch`, 2026-12-24, tt, five seeds): code errors of 0
+  to 4 LSB, offsets of -3.88 to +1.65 LSB and gain errors of +0.015 to
+  +0.041% from each seed's fitted model; once each seed's offset and gain
+  are removed, INL at most 0.15 LSB and DNL at most 0.19 LSB, resolved to
+  0.055 and 0.031 LSB. With nominal devices the gain error is +0.029%.
+- Couplings (`make couplings`, 2026-12-24, tt): stage 1's residue error is
+  0.115 LSB on the extracted core and 0.044 LSB with every coupling that
+  touches a summing-side net moved to ground; the table classes each
+  coupling and lists the imbalances that remain.
+- Crossings (`make crossings`, 2026-12-22 to 2026-12-23, commit a1d52ad):
+  every row was met at the four crossings of the ranges, with the worst
+  stage 1 phase margin 63.9° at ss with passives low, 1.7 V and 125 °C.
+  This record was made on the circuit before the amplifiers' bias rose
+  by 1.5 times and before the core was redrawn, and was not run again.
 
 ## Layout
 
