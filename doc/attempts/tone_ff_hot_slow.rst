@@ -28,12 +28,19 @@ Try    Change to the amplifier (schematic core)                              SIN
        less off leakage across the first stage at 125 C
 2      second-stage sinks ``xsinka``, ``xsinkb`` 14.4/4 instead of 7.2/2,    47.80
        twice their output resistance at the same current
-3      first-stage loads and ``xcdio`` 5/2 instead of 2.5/1, more            @TRY3@
+3      first-stage loads and ``xcdio`` 5/2 instead of 2.5/1, more            49.43
        first-stage gain at the same current
 =====  ===================================================================  =========
 
 Try 1 changed nothing, so the gap devices' leakage is not the cause. Try 2
-made it slightly worse. @RESULT@
+made it slightly worse. Try 3 gave 1.4 dB more than the unchanged schematic
+(49.43 against 48.05 dB): more first-stage gain at the same current cuts the
+distortion that the low loop gain in the slow mode leaves at ff_hot (45.3 dB
+on the extracted core, core_loop).
 
-None of the tries was taken into the design, and the best figure on the
-extracted core stays 47.05 dB.
+None of the tries was taken into the design in this step, because try 3
+changes the amplifier's devices in the drawn core (its loads are drawn by
+``layout/core.tcl``) and the larger loads add capacitance on the first
+stage's outputs, so its phase margin at ff_hot, the core's LVS and every
+record must be run again with it. The best figure on the extracted core
+stays 47.05 dB; try 3 is the next step.

@@ -52,3 +52,6 @@ Status
 ------
 
 Not mended. The row stays on ``signoff/pending`` with its figures.
+
+Three attempts on the amplifier, each on the schematic core, are in
+``attempts/overrange_follower_ff_hot.rst``.
