@@ -331,8 +331,9 @@ the pair and are taken up with it.
        ss_cold in both modes (up to 3 LSB off at ss_cold before), 1 LSB
        at ff_hot at 4 MS/s and 2 LSB at ff_hot at 0.5 MS/s. The remaining
        memory sits in stage 2's residue after a stage 2 residue near 1 V
-       (``doc/failures/overrange_follower_ff_hot.rst``), and the row
-       ``overrange_follower`` stays on ``signoff/pending``.
+       (``doc/failures/overrange_follower_ff_hot.rst``; three attempts on
+       the amplifier in ``doc/attempts/overrange_follower_ff_hot.rst``), and
+       the row ``overrange_follower`` stays on ``signoff/pending``.
    * - R21
      - The mismatch record could not tell linearity from offset and gain:
        integer codes at code centres cannot show a residual under half an
