@@ -79,12 +79,13 @@ core, no noise) gives 48.25 to 50.59 dB SINAD near Nyquist at every corner
 in both modes but ff_hot at 0.5 MS/s, where it gives 47.05 dB against the
 design review's aim of 47.5 dB; the model is within 0.91 dB of it on the
 same instants everywhere.
-The four planted faults were caught. The run took 199.9 CPU-minutes (user
-plus system time) and 79.7 minutes on 8 cores while the project's recorded
-runs shared the machine (up to 12 simulations on its 8 cores), which is over
-the project's budget of 180 CPU-minutes; a run on a quiet machine is
-recorded in the closing note of the issue that this commit serves. The
-specification's aim of 30 minutes is not met (design review R3 and R22).
+The four planted faults were caught. The clean-clone run of commit a389bc7
+(2026-12-24, the same figures) took 207.6 CPU-minutes (user plus system
+time) and 70.1 minutes on 8 cores with at most four other simulations
+beside it, and the run of 2b72f3d 199.9 CPU-minutes and 79.7 minutes with
+up to twelve. Both are over the project's budget of 180 CPU-minutes, and
+the specification's aim of 30 minutes is not met; cutting CI's time is the
+next step (design review R3 and R22).
 
 ## Layout
 
