@@ -71,7 +71,7 @@ stage 1 phase margin on the extracted core alone at least 60° (worst 66.4°
 at ff_hot) and its loop gain at least 42 dB (worst 45.3 dB at ff_hot in the
 0.5 MS/s mode), and the phases, the switches and amplifier 2's own loop.
 
-`signoff/pending` holds one row, the over-range follower of the recorded
+`signoff/pending` holds three lines: the tone aim and CI's CPU time named below, and the over-range follower of the recorded
 over-range run (design review R8 and R20), which misses by 2 LSB at ff_hot in
 the 0.5 MS/s mode on the extracted core (`make overrange`, 2026-12-24).
 Outside CI, the transistor tone record (`make tone`, 2026-12-24, extracted
