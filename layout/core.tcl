@@ -263,13 +263,13 @@ lappend rows [list pair [concat $left $gap [mirror_columns $gap] [mirror_columns
 # Amplifier: loads, second stage and nulling devices mirrored, input pair ABBA with
 # dummies at its ends. The two rows share no strip bus because their devices differ.
 set p {
-    {p 1.375 0.35 {y y y y} {d1a za d1a za d1a}}
+    {p 1.125 0.35 {y y y y} {d1a za d1a za d1a}}
     {p 5 1 {d1a d1a d1a d1a d1a d1a d1a d1a} {vdd outp vdd outp vdd outp vdd outp vdd}}
-    {p 2.5 1 {vdd pld pld} {vdd vdd d1a vdd}}
+    {p 5 2 {vdd pld pld} {vdd vdd d1a vdd}}
 }
 set pc {
     {p 2.22 1 {x x} {x vdd x}}
-    {p 2.5 1 {pld} {pld vdd}}
+    {p 5 2 {pld} {pld vdd}}
     {p 0.5 0.35 {y} {y x}}
 }
 set n {

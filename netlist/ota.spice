@@ -21,11 +21,14 @@ xinb d1b inn tail vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 as=2.9 ad=2.9 ps=20
 xtail tail ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
 
 * First-stage loads
-* two units of xcdio each, 7.5 uA; equal units keep the 2:1 ratio at every corner
-xlda1 d1a pld vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.5 l=1 as=0.725 ad=0.725 ps=5.58 pd=5.58
-xlda2 d1a pld vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.5 l=1 as=0.725 ad=0.725 ps=5.58 pd=5.58
-xldb1 d1b pld vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.5 l=1 as=0.725 ad=0.725 ps=5.58 pd=5.58
-xldb2 d1b pld vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.5 l=1 as=0.725 ad=0.725 ps=5.58 pd=5.58
+* two units of xcdio each, 7.5 uA; equal units keep the 2:1 ratio at every corner. 5/2
+* doubles their output resistance at the same Vsg: with 2.5/1 the loop gain at ff_hot in
+* the slow mode was 45 dB and the tone there gave 47.05 dB SINAD, 49.4 dB on the schematic
+* with 5/2 (doc/attempts/tone_ff_hot_slow.rst)
+xlda1 d1a pld vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=2 as=1.45 ad=1.45 ps=10.58 pd=10.58
+xlda2 d1a pld vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=2 as=1.45 ad=1.45 ps=10.58 pd=10.58
+xldb1 d1b pld vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=2 as=1.45 ad=1.45 ps=10.58 pd=10.58
+xldb2 d1b pld vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=2 as=1.45 ad=1.45 ps=10.58 pd=10.58
 
 * First-stage common-mode loop
 * The sense pair compares the mean of d1a and d1b with x, the gate voltage at which the
@@ -38,8 +41,8 @@ xsref1 pld x ctail vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 as=0.29 ad=0.29 ps=2.
 xsref2 pld x ctail vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 * the bias diode's size, 7.5 uA, so half of it through xsref feeds xcdio one load unit's current
 xctail ctail ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
-* one load unit, 3.75 uA
-xcdio pld pld vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.5 l=1 as=0.725 ad=0.725 ps=5.58 pd=5.58
+* one load unit, 3.75 uA, sized as each load
+xcdio pld pld vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=2 as=1.45 ad=1.45 ps=10.58 pd=10.58
 
 * Second-stage replica
 * xrep runs at the current density of xouta, so x is the second stage's gate voltage.
@@ -61,12 +64,12 @@ xsinkb outn cmc vss vss sky130_fd_pr__nfet_01v8 w=7.2 l=2 as=2.088 ad=2.088 ps=1
 
 * Miller compensation
 * The nulling device has the Vsg of xzrep, so its resistance follows 1/gm of the second
-* stage in both modes. At 27 uA, 5.5/0.35 puts the zero above the second stage's pole,
-* which gave 72 degrees at ff_hot against 68 with 7/0.35 (schematic, no wiring). Wider
-* devices cost margin at ff_hot, and much narrower ones put the zero under the crossover
-* at ss_cold in the slow mode, where the loop gain flattens.
-xnula d1a y za vdd sky130_fd_pr__pfet_01v8_lvt w=5.5 l=0.35 as=1.595 ad=1.595 ps=11.58 pd=11.58
-xnulb d1b y zb vdd sky130_fd_pr__pfet_01v8_lvt w=5.5 l=0.35 as=1.595 ad=1.595 ps=11.58 pd=11.58
+* stage in both modes. With the 5/2 loads, 4.5/0.35 gives 68.1 degrees at ff_hot on the
+* extracted core against 65.6 with 5.5/0.35 (core_loop); wider devices cost margin at
+* ff_hot, and much narrower ones put the zero under the crossover at ss_cold in the slow
+* mode, where the loop gain flattens (89 degrees there with 4.5/0.35).
+xnula d1a y za vdd sky130_fd_pr__pfet_01v8_lvt w=4.5 l=0.35 as=1.305 ad=1.305 ps=9.58 pd=9.58
+xnulb d1b y zb vdd sky130_fd_pr__pfet_01v8_lvt w=4.5 l=0.35 as=1.305 ad=1.305 ps=9.58 pd=9.58
 * 450 fF, to keep the crossover under the pole that the 40/1 gate puts on d1
 xcca za outp sky130_fd_pr__cap_mim_m3_1 w=14.85 l=14.85
 xccb zb outn sky130_fd_pr__cap_mim_m3_1 w=14.85 l=14.85
