@@ -325,15 +325,18 @@ the pair and are taken up with it.
        the Miller nodes, so a full-scale or clipped residue no longer
        carries into the next phase
        (``doc/failures/amplifier_settling_memory.rst``); the couplings of
-       R19 that carried the previous sample are gone.
+       R19 that carried the previous sample are gone. The first-stage
+       loads are 5/2 instead of 2.5/1, for the gain that the slow mode
+       lacked at ff_hot, with nulling devices of 4.5/0.35 for the phase
+       margin (commit 2f4d50e, after three recorded attempts in
+       ``doc/attempts/overrange_follower_ff_hot.rst``).
      - ``make overrange`` at tt, ss_cold and ff_hot in both modes,
-       extracted core (2026-12-24): every follower exact at tt and
-       ss_cold in both modes (up to 3 LSB off at ss_cold before), 1 LSB
-       at ff_hot at 4 MS/s and 2 LSB at ff_hot at 0.5 MS/s. The remaining
-       memory sits in stage 2's residue after a stage 2 residue near 1 V
-       (``doc/failures/overrange_follower_ff_hot.rst``; three attempts on
-       the amplifier in ``doc/attempts/overrange_follower_ff_hot.rst``), and
-       the row ``overrange_follower`` stays on ``signoff/pending``.
+       extracted core (2026-12-24, commit 2f4d50e): every follower exact
+       at tt and ss_cold in both modes and at ff_hot at 4 MS/s, and within
+       1 LSB at ff_hot at 0.5 MS/s (2 LSB before the loads changed, 3 LSB
+       at ss_cold before the bias rose). The row ``overrange_follower`` is
+       off ``signoff/pending``
+       (``doc/failures/overrange_follower_ff_hot.rst``).
    * - R21
      - The mismatch record could not tell linearity from offset and gain:
        integer codes at code centres cannot show a residual under half an

@@ -33,5 +33,15 @@ none of the tries removes; try 2, the first-stage loads that also gave the
 tone 1.4 dB more at this corner (``attempts/tone_ff_hot_slow.rst``), removes
 one of them, and try 3 adds one.
 
-None of the tries was taken into the design in this step; the row
-``overrange_follower`` stays on ``signoff/pending`` with 2 LSB.
+None of the tries was taken into the design at first.
+
+Taken
+-----
+
+Try 2 is now in the design (commit 2f4d50e), drawn in the core, with
+nulling devices of 4.5/0.35 that give back the phase margin that the larger
+loads took (``attempts/tone_ff_hot_slow.rst``). On the extracted core the
+over-range record (``make overrange``, 2026-12-24, commit 2f4d50e) gives
+1 LSB at ff_hot in the 0.5 MS/s mode (levels 21, 23, 29 and 31 by 1) and
+0 LSB at ff_hot at 4 MS/s, so the aim is met at every corner and mode that
+it names and the row ``overrange_follower`` is off ``signoff/pending``.

@@ -38,9 +38,28 @@ made it slightly worse. Try 3 gave 1.4 dB more than the unchanged schematic
 distortion that the low loop gain in the slow mode leaves at ff_hot (45.3 dB
 on the extracted core, core_loop).
 
-None of the tries was taken into the design in this step, because try 3
-changes the amplifier's devices in the drawn core (its loads are drawn by
-``layout/core.tcl``) and the larger loads add capacitance on the first
-stage's outputs, so its phase margin at ff_hot, the core's LVS and every
-record must be run again with it. The best figure on the extracted core
-stays 47.05 dB; try 3 is the next step.
+Try 3 was not taken at first, because it changes the amplifier's devices in
+the drawn core (its loads are drawn by ``layout/core.tcl``) and the larger
+loads add capacitance on the first stage's outputs.
+
+Taken
+-----
+
+Try 3 is now in the design (commit 2f4d50e), drawn in the core, with one
+more change that its phase margin needed. On the extracted core
+(``signoff run signoff/core.toml``, 2026-12-24) the 5/2 loads raised
+amplifier 1's loop gain at ff_hot in the 0.5 MS/s mode from 45.3 to
+48.1 dB but cut its phase margin at ff_hot at 4 MS/s from 66.4 to 65.6
+degrees, under the 66-degree target. Loads of 2.5/2 kept the margin
+(69.1 degrees) but gave no gain (45.1 dB), because their larger Vsg leaves
+them less drain-source voltage above saturation. Narrower nulling devices
+moved the margin back: 5/0.35 gave 66.8 degrees and 4.5/0.35 gave 68.1
+degrees at ff_hot, with 88.9 degrees at ss_cold in the 0.5 MS/s mode, so
+the zero has not fallen under the crossover there. The design takes 5/2
+loads with 4.5/0.35 nulling devices.
+
+With them the tone bench at ff_hot in the 0.5 MS/s mode on the extracted
+core (``signoff sim records/tone.toml tone --corner ff_hot --at slow=1``,
+2026-12-24) gives 47.67 dB against 47.05 dB before, with stage 1's third
+harmonic down from 0.12 to 0.095 LSB. The tone record of every corner and
+mode with the new amplifier is in ``records.md``.

@@ -51,7 +51,15 @@ cause is in the circuit.
 Status
 ------
 
-Not mended. The row stays on ``signoff/pending`` with its figures.
-
-Three attempts on the amplifier, each on the schematic core, are in
-``attempts/overrange_follower_ff_hot.rst``.
+Mended in the circuit. Three attempts on the amplifier, each on the schematic
+core, are in ``attempts/overrange_follower_ff_hot.rst``; the one that also
+gave the tone its margin at this corner, first-stage loads of 5/2 instead of
+2.5/1, is now in the design with nulling devices of 4.5/0.35 for the phase
+margin (commit 2f4d50e). More first-stage gain leaves less of the last
+residue in the amplifier at the end of the phase. The over-range record
+(``make overrange``, 2026-12-24, commit 2f4d50e, extracted core) gives every
+follower within 1 LSB at tt, ss_cold and ff_hot in both modes: 0 LSB at
+4 MS/s everywhere and 1 LSB at ff_hot at 0.5 MS/s (was 2 LSB), and the
+pending row ``overrange_follower`` is removed. The levels after ±0.7 V at
+ff_hot in the slow mode still read 1 LSB towards the over-range side; what
+stage 2 keeps there was not traced further.

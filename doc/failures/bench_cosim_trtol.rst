@@ -1,0 +1,34 @@
+Convert benches with the analog time-step control of the other benches
+======================================================================
+
+Tried to shorten CI (design review R22), 2026-12-24, not taken.
+
+With the correction logic's XSPICE devices (the bridges and the Icarus
+co-simulation) in a deck, ngspice lowers the truncation-error factor trtol
+from 7 to 1 for the whole circuit ("Reducing trtol to 1 for xspice 'A'
+devices" in the log). Only the two convert benches and the over-range bench
+have such devices; every other bench runs the transistors at trtol 7. The
+control variable ``xtrtol`` keeps 7.
+
+``signoff sim signoff/teapipe.toml convert --corner tt`` and
+``convert_slow --corner tt`` on commit 2f4d50e, each against the unchanged
+bench started at the same time on the same loaded machine:
+
+===========================  =========  =============  ==========================
+Run                          Wall time  code error     Model on the run's fit
+===========================  =========  =============  ==========================
+convert, trtol 1 (as is)     16.8 min   0 LSB          0 LSB from the codes
+convert, ``xtrtol=7``         8.0 min   2 LSB          0 LSB from the ideal codes
+convert_slow, trtol 1        18.0 min   0 LSB          (no model)
+convert_slow, ``xtrtol=7``   10.3 min   3 LSB          (no model)
+===========================  =========  =============  ==========================
+
+With ``xtrtol=7`` the runs took about half the time, and the model fitted to
+that run's own stage residues still converts every level to its ideal code,
+so the stage transfers that the bench reads were not the problem. The codes
+that the co-simulated logic registered were off by up to 3 LSB. The cause
+was not traced further; the suspect is the timing of the bridges' events
+against the logic's clock once the steps are longer.
+
+Not taken: the convert benches keep trtol 1. A shorter convert bench needs
+another way (R22 stays open).

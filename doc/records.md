@@ -100,26 +100,24 @@ converts the level after it within 1 LSB. The ideal code is floor((Vin + 0.6 V) 
 with LSB = 4.6875 mV, clipped to 0 and 255. The two rows of records/overrange.toml hold
 these limits, judged by `signoff sim`.
 
-Made by `make overrange` on 2026-12-24 at commit cdd2cbc, d0a817c with uncommitted changes in `README.md`, `benches/model/characterise.py`, `benches/model/model_bench.py`, `benches/model/model_runs.py`, `benches/overrange.sp`, `doc/failures/amplifier_settling_memory.rst`, `doc/failures/core_summing_couplings.rst`, `model/teapipe_model.sv`, `records/overrange.toml`, `scripts/records.py`, `signoff/teapipe.toml`, `tests/test_characterise.py`, `tests/test_model_carry.py`, `tests/test_records.py`. The runs took 97.4 CPU-minutes (user plus system time) in all.
+Made by `make overrange` on 2026-12-24 at commit 2f4d50e with uncommitted changes in `doc/attempts/tone_ff_hot_slow.rst`, `doc/failures/bench_cosim_trtol.rst`. The runs took 98.9 CPU-minutes (user plus system time) in all.
 
 | Corner and rate | Netlist | Figures | Result | CPU-min |
 |---|---|---|---|---|
-| tt, 4 MS/s | extracted core | overrange_clip 0 LSB; overrange_follower 0 LSB | met | 15.8 |
-| tt, 0.5 MS/s | extracted core | overrange_clip 0 LSB; overrange_follower 0 LSB | met | 18.0 |
+| tt, 4 MS/s | extracted core | overrange_clip 0 LSB; overrange_follower 0 LSB | met | 15.3 |
+| tt, 0.5 MS/s | extracted core | overrange_clip 0 LSB; overrange_follower 0 LSB | met | 18.7 |
 | ss_cold, 4 MS/s | extracted core | overrange_clip 0 LSB; overrange_follower 0 LSB | met | 15.8 |
-| ss_cold, 0.5 MS/s | extracted core | overrange_clip 0 LSB; overrange_follower 0 LSB | met | 19.1 |
-| ff_hot, 4 MS/s | extracted core | overrange_clip 0 LSB; overrange_follower 1 LSB | met | 13.2 |
-| ff_hot, 0.5 MS/s | extracted core | overrange_clip 0 LSB; overrange_follower 2 LSB | missed | 15.5 |
+| ss_cold, 0.5 MS/s | extracted core | overrange_clip 0 LSB; overrange_follower 0 LSB | met | 19.3 |
+| ff_hot, 4 MS/s | extracted core | overrange_clip 0 LSB; overrange_follower 0 LSB | met | 13.8 |
+| ff_hot, 0.5 MS/s | extracted core | overrange_clip 0 LSB; overrange_follower 1 LSB | met | 16.2 |
 
-- ff_hot, 0.5 MS/s, missed:
-  `row overrange_follower, missed on the schematic: 2 LSB (at most 1) at ff_hot slow=1.0`
 
 | Follower | Largest error at tt, 4 MS/s (LSB) | Largest error at tt, 0.5 MS/s (LSB) | Largest error at ss_cold, 4 MS/s (LSB) | Largest error at ss_cold, 0.5 MS/s (LSB) | Largest error at ff_hot, 4 MS/s (LSB) | Largest error at ff_hot, 0.5 MS/s (LSB) |
 |---|---|---|---|---|---|---|
 | mid-scale | 0 | 0 | 0 | 0 | 0 | 1 |
 | above the upper threshold | 0 | 0 | 0 | 0 | 0 | 1 |
-| below the lower threshold | 0 | 0 | 0 | 0 | 1 | 1 |
-| far end, opposite the over-range side | 0 | 0 | 0 | 0 | 1 | 2 |
+| below the lower threshold | 0 | 0 | 0 | 0 | 0 | 1 |
+| far end, opposite the over-range side | 0 | 0 | 0 | 0 | 0 | 1 |
 
 | Level | Vin (V) | Ideal | Code at tt, 4 MS/s | Code at tt, 0.5 MS/s | Code at ss_cold, 4 MS/s | Code at ss_cold, 0.5 MS/s | Code at ff_hot, 4 MS/s | Code at ff_hot, 0.5 MS/s |
 |---|---|---|---|---|---|---|---|---|
@@ -146,15 +144,15 @@ Made by `make overrange` on 2026-12-24 at commit cdd2cbc, d0a817c with uncommitt
 | 20 | +0.700000 | 255 | 255 | 255 | 255 | 255 | 255 | 255 |
 | 21 | -0.152344 | 95 | 95 | 95 | 95 | 95 | 95 | 96 (+1) |
 | 22 | -0.700000 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| 23 | -0.152344 | 95 | 95 | 95 | 95 | 95 | 94 (-1) | 94 (-1) |
+| 23 | -0.152344 | 95 | 95 | 95 | 95 | 95 | 95 | 94 (-1) |
 | 24 | +0.650000 | 255 | 255 | 255 | 255 | 255 | 255 | 255 |
-| 25 | -0.560156 | 8 | 8 | 8 | 8 | 8 | 8 | 9 (+1) |
+| 25 | -0.560156 | 8 | 8 | 8 | 8 | 8 | 8 | 8 |
 | 26 | -0.650000 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| 27 | +0.560156 | 247 | 247 | 247 | 247 | 247 | 247 | 246 (-1) |
+| 27 | +0.560156 | 247 | 247 | 247 | 247 | 247 | 247 | 247 |
 | 28 | +0.700000 | 255 | 255 | 255 | 255 | 255 | 255 | 255 |
 | 29 | -0.560156 | 8 | 8 | 8 | 8 | 8 | 8 | 9 (+1) |
 | 30 | -0.700000 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| 31 | +0.560156 | 247 | 247 | 247 | 247 | 247 | 246 (-1) | 245 (-2) |
+| 31 | +0.560156 | 247 | 247 | 247 | 247 | 247 | 247 | 246 (-1) |
 
 A code that differs from the ideal one is followed by its error in LSB.
 <!-- end overrange -->
