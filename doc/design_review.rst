@@ -365,9 +365,10 @@ the pair and are taken up with it.
        whole-pipeline run.
      - ``make tone``: a 64-point tone at 31/64 of fs through the whole
        converter on transistors with the extracted core at every corner in
-       both modes, against the model on the same instants (2026-12-24):
-       47.05 dB at ff_hot in the 0.5 MS/s mode and 48.25 to 50.59 dB
-       elsewhere, with the model within 0.91 dB of the transistors at
-       every corner and mode. The 47.5 dB aim is missed at ff_hot in the
-       0.5 MS/s mode (``doc/attempts/tone_ff_hot_slow.rst``). In CI the
-       model's sndr row gives 49.24 to 49.84 dB.
+       both modes, against the model on the same instants (2026-12-24,
+       commit 2f4d50e, with the 5/2 first-stage loads of R20): 47.67 dB at
+       ff_hot in the 0.5 MS/s mode and 48.14 to 50.59 dB elsewhere, with
+       the model within 0.98 dB of the transistors at every corner and
+       mode, so the 47.5 dB aim is met everywhere (before the loads
+       changed, 47.05 dB at ff_hot in the slow mode; three attempts in
+       ``doc/attempts/tone_ff_hot_slow.rst``).

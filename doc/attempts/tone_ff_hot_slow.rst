@@ -61,5 +61,10 @@ loads with 4.5/0.35 nulling devices.
 With them the tone bench at ff_hot in the 0.5 MS/s mode on the extracted
 core (``signoff sim records/tone.toml tone --corner ff_hot --at slow=1``,
 2026-12-24) gives 47.67 dB against 47.05 dB before, with stage 1's third
-harmonic down from 0.12 to 0.095 LSB. The tone record of every corner and
-mode with the new amplifier is in ``records.md``.
+harmonic down from 0.12 to 0.095 LSB. The tone record with the new
+amplifier (``make tone``, 2026-12-24, commit 2f4d50e, ``records.md``) gives
+47.67 dB at ff_hot in the 0.5 MS/s mode and 48.14 to 50.59 dB at every
+other corner and mode, so the aim of 47.5 dB is met everywhere, with the
+model within 0.98 dB of the transistors (ss_cold at 4 MS/s and ff_hot at
+0.5 MS/s); the pending row is removed. The margin at ff_hot in the slow
+mode is 0.17 dB.

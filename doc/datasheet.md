@@ -265,30 +265,35 @@ high:
 ## Records outside CI
 
 `records.md` holds runs that take too long for CI, each with the commit and
-date that made it. All but the crossings were made on the current circuit
-and layout; the transistor runs simulate the extracted core.
+date that made it. The tone and over-range records were made on the
+current circuit and layout (commit 2f4d50e); the mismatch and couplings
+records predate its 5/2 first-stage loads and 4.5/0.35 nulling devices and
+were not run again, and the crossings record predates more (below). The
+transistor runs simulate the extracted core.
 
-- Tone (`make tone`, 2026-12-24): a coherent 64-point tone at 31/64 of fs,
-  0.595 V peak, through the whole converter on transistors without noise,
-  SINAD from a sine fit of the codes, against the model on the same
-  instants with the parameters that the model bench fitted at that corner
-  and mode. The transistors gave 48.25 to 50.59 dB at every corner in both
-  modes except ff_hot at 0.5 MS/s, 47.05 dB, against an aim of 47.5 dB
-  (`attempts/tone_ff_hot_slow.rst`); the model was within 0.91 dB of the
-  transistors everywhere, and the quantiser alone on the same instants
-  gives 48.8 to 51.0 dB.
-- Over-range (`make overrange`, 2026-12-24, tt, ss_cold and ff_hot in both
-  modes): every ±0.65 V and ±0.7 V level clipped to 0 or 255, and every
-  following level converted exactly at tt and ss_cold. At ff_hot a level
-  after ±0.7 V was off by 1 LSB at 4 MS/s and by up to 2 LSB at 0.5 MS/s.
-  The memory sits in stage 2's residue (`failures/overrange_follower_ff_hot.rst`)
-  and stays on the pending list.
-- Mismatch (`make mismatch`, 2026-12-24, tt, five seeds): code errors of 0
+- Tone (`make tone`, 2026-12-24, commit 2f4d50e): a coherent 64-point tone
+  at 31/64 of fs, 0.595 V peak, through the whole converter on transistors
+  without noise, SINAD from a sine fit of the codes, against the model on
+  the same instants with the parameters that the model bench fitted at that
+  corner and mode. The transistors gave 47.67 dB at ff_hot at 0.5 MS/s and
+  48.14 to 50.59 dB at every other corner and mode, against an aim of
+  47.5 dB (`attempts/tone_ff_hot_slow.rst`); the model was within 0.98 dB
+  of the transistors everywhere, and the quantiser alone on the same
+  instants gives 48.8 to 51.0 dB.
+- Over-range (`make overrange`, 2026-12-24, commit 2f4d50e, tt, ss_cold and
+  ff_hot in both modes): every ±0.65 V and ±0.7 V level clipped to 0 or
+  255, and every following level converted exactly at tt and ss_cold in
+  both modes and at ff_hot at 4 MS/s. At ff_hot at 0.5 MS/s four levels
+  after ±0.7 V were off by 1 LSB, within the design review's limit
+  (`failures/overrange_follower_ff_hot.rst`).
+- Mismatch (`make mismatch`, 2026-12-24, commit 0f3dfaf, before the load
+  change, tt, five seeds): code errors of 0
   to 4 LSB, offsets of -3.88 to +1.65 LSB and gain errors of +0.015 to
   +0.041% from each seed's fitted model; once each seed's offset and gain
   are removed, INL at most 0.15 LSB and DNL at most 0.19 LSB, resolved to
   0.055 and 0.031 LSB. With nominal devices the gain error is +0.029%.
-- Couplings (`make couplings`, 2026-12-24, tt): stage 1's residue error is
+- Couplings (`make couplings`, 2026-12-24, commit b234130, before the load
+  change, tt): stage 1's residue error is
   0.115 LSB on the extracted core and 0.044 LSB with every coupling that
   touches a summing-side net moved to ground; the table classes each
   coupling and lists the imbalances that remain.

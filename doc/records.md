@@ -213,20 +213,20 @@ samples in which a stage's decision left its residue outside +-Vref, which the c
 cannot undo. The design review asks for a SINAD of at least 47.5 dB on transistors and the
 model within 1 dB of it.
 
-Made by `make tone` on 2026-12-24 at commit 670acff, b234130 with uncommitted changes in `README.md`, `doc/records.md`, `records/tone.toml`. The runs took 478.2 CPU-minutes (user plus system time) in all.
+Made by `make tone` on 2026-12-24 at commit 2f4d50e with uncommitted changes in `doc/attempts/tone_ff_hot_slow.rst`, `doc/failures/bench_cosim_trtol.rst`. The runs took 430.0 CPU-minutes (user plus system time) in all.
 
 | Corner | slow | Netlist | Transistors (dB) | Model (dB) | Difference (dB) | Quantiser (dB) | 3rd | 5th | 7th | Model 3rd | Beyond redundancy | Result | CPU-min |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 0 | extracted core | 49.26 | 49.59 | -0.33 | 51.04 | 0.13 | 0.01 | 0.01 | 0.08 | 0 | recorded | 33.2 + 3.8 |
-| tt | 1 | extracted core | 49.56 | 48.65 | +0.91 | 50.14 | 0.19 | 0.03 | 0.03 | 0.01 | 0 | recorded | 38.5 + 17.1 |
-| ss_hot | 0 | extracted core | 50.59 | 50.20 | +0.38 | 50.83 | 0.01 | 0.03 | 0.08 | 0.06 | 0 | recorded | 29.5 + 3.7 |
-| ss_hot | 1 | extracted core | 49.83 | 49.95 | -0.12 | 50.99 | 0.04 | 0.08 | 0.00 | 0.01 | 0 | recorded | 36.8 + 17.3 |
-| ss_cold | 0 | extracted core | 48.25 | 49.12 | -0.86 | 48.81 | 0.15 | 0.02 | 0.01 | 0.31 | 0 | recorded | 34.6 + 3.3 |
-| ss_cold | 1 | extracted core | 49.92 | 50.09 | -0.17 | 50.41 | 0.00 | 0.04 | 0.03 | 0.02 | 0 | recorded | 40.1 + 18.7 |
-| ff_cold | 0 | extracted core | 50.09 | 50.60 | -0.51 | 50.45 | 0.18 | 0.05 | 0.01 | 0.09 | 0 | recorded | 37.6 + 8.2 |
-| ff_cold | 1 | extracted core | 49.46 | 49.75 | -0.29 | 49.84 | 0.11 | 0.09 | 0.04 | 0.18 | 0 | recorded | 43.6 + 26.1 |
-| ff_hot | 0 | extracted core | 49.05 | 49.21 | -0.16 | 50.59 | 0.25 | 0.01 | 0.00 | 0.28 | 0 | recorded | 29.0 + 4.0 |
-| ff_hot | 1 | extracted core | 47.05 | 47.56 | -0.51 | 49.84 | 0.48 | 0.08 | 0.02 | 0.28 | 0 | recorded | 35.3 + 17.7 |
+| tt | 0 | extracted core | 49.35 | 49.04 | +0.31 | 51.04 | 0.11 | 0.01 | 0.01 | 0.01 | 0 | recorded | 33.8 + 3.7 |
+| tt | 1 | extracted core | 49.60 | 49.28 | +0.32 | 50.14 | 0.20 | 0.01 | 0.02 | 0.01 | 0 | recorded | 39.5 + 15.3 |
+| ss_hot | 0 | extracted core | 50.59 | 50.27 | +0.31 | 50.73 | 0.01 | 0.03 | 0.08 | 0.03 | 0 | recorded | 31.4 + 2.9 |
+| ss_hot | 1 | extracted core | 49.85 | 49.95 | -0.10 | 50.99 | 0.07 | 0.07 | 0.02 | 0.01 | 0 | recorded | 30.1 + 14.7 |
+| ss_cold | 0 | extracted core | 48.14 | 49.12 | -0.98 | 48.81 | 0.12 | 0.01 | 0.02 | 0.31 | 0 | recorded | 29.9 + 3.6 |
+| ss_cold | 1 | extracted core | 49.89 | 50.22 | -0.34 | 50.41 | 0.00 | 0.07 | 0.01 | 0.01 | 0 | recorded | 36.2 + 15.2 |
+| ff_cold | 0 | extracted core | 50.21 | 50.33 | -0.12 | 50.45 | 0.12 | 0.09 | 0.00 | 0.08 | 0 | recorded | 33.4 + 6.9 |
+| ff_cold | 1 | extracted core | 49.46 | 49.75 | -0.29 | 49.84 | 0.11 | 0.09 | 0.04 | 0.18 | 0 | recorded | 38.8 + 20.0 |
+| ff_hot | 0 | extracted core | 49.44 | 49.40 | +0.04 | 50.59 | 0.32 | 0.02 | 0.01 | 0.31 | 0 | recorded | 26.5 + 3.1 |
+| ff_hot | 1 | extracted core | 47.67 | 48.65 | -0.98 | 49.84 | 0.35 | 0.08 | 0.00 | 0.13 | 0 | recorded | 30.8 + 14.2 |
 
 CPU time is given for the tone run and then the model bench run.
 
@@ -244,66 +244,66 @@ the rms of each folded harmonic of the error.
 
 | Corner | slow | Error | rms (LSB) | After the sine fit (LSB) | 3rd (LSB) | 5th (LSB) | 7th (LSB) |
 |---|---|---|---|---|---|---|---|
-| tt | 0 | sampling instant | 0.004 | 0.004 | 0.000 | 0.000 | 0.001 |
-| tt | 0 | source to pins | 0.065 | 0.002 | 0.002 | 0.000 | 0.001 |
-| tt | 0 | stage 1 sampling | 0.723 | 0.015 | 0.007 | 0.004 | 0.004 |
-| tt | 0 | stage 1 residue | 0.088 | 0.057 | 0.045 | 0.017 | 0.005 |
-| tt | 0 | stage 2 residue | 0.051 | 0.019 | 0.009 | 0.004 | 0.000 |
-| tt | 0 | stage 3 residue | 0.015 | 0.014 | 0.002 | 0.004 | 0.003 |
+| tt | 0 | sampling instant | 0.004 | 0.004 | 0.001 | 0.001 | 0.001 |
+| tt | 0 | source to pins | 0.065 | 0.002 | 0.002 | 0.000 | 0.000 |
+| tt | 0 | stage 1 sampling | 0.722 | 0.015 | 0.007 | 0.003 | 0.002 |
+| tt | 0 | stage 1 residue | 0.083 | 0.053 | 0.041 | 0.016 | 0.004 |
+| tt | 0 | stage 2 residue | 0.053 | 0.018 | 0.006 | 0.003 | 0.000 |
+| tt | 0 | stage 3 residue | 0.013 | 0.013 | 0.001 | 0.003 | 0.003 |
 | tt | 1 | sampling instant | 0.021 | 0.021 | 0.001 | 0.001 | 0.001 |
 | tt | 1 | source to pins | 0.024 | 0.017 | 0.004 | 0.004 | 0.003 |
-| tt | 1 | stage 1 sampling | 0.113 | 0.025 | 0.005 | 0.004 | 0.004 |
-| tt | 1 | stage 1 residue | 0.095 | 0.072 | 0.058 | 0.029 | 0.015 |
-| tt | 1 | stage 2 residue | 0.041 | 0.028 | 0.016 | 0.009 | 0.006 |
-| tt | 1 | stage 3 residue | 0.020 | 0.020 | 0.007 | 0.007 | 0.002 |
-| ss_hot | 0 | sampling instant | 0.039 | 0.038 | 0.007 | 0.001 | 0.006 |
-| ss_hot | 0 | source to pins | 0.061 | 0.007 | 0.003 | 0.000 | 0.001 |
-| ss_hot | 0 | stage 1 sampling | 1.268 | 0.045 | 0.016 | 0.001 | 0.008 |
-| ss_hot | 0 | stage 1 residue | 0.097 | 0.064 | 0.051 | 0.026 | 0.012 |
-| ss_hot | 0 | stage 2 residue | 0.045 | 0.022 | 0.012 | 0.006 | 0.001 |
-| ss_hot | 0 | stage 3 residue | 0.017 | 0.017 | 0.003 | 0.004 | 0.004 |
+| tt | 1 | stage 1 sampling | 0.114 | 0.025 | 0.005 | 0.004 | 0.003 |
+| tt | 1 | stage 1 residue | 0.083 | 0.064 | 0.051 | 0.025 | 0.013 |
+| tt | 1 | stage 2 residue | 0.042 | 0.023 | 0.012 | 0.007 | 0.004 |
+| tt | 1 | stage 3 residue | 0.018 | 0.018 | 0.005 | 0.006 | 0.002 |
+| ss_hot | 0 | sampling instant | 0.039 | 0.039 | 0.003 | 0.001 | 0.005 |
+| ss_hot | 0 | source to pins | 0.062 | 0.007 | 0.002 | 0.000 | 0.001 |
+| ss_hot | 0 | stage 1 sampling | 1.265 | 0.049 | 0.022 | 0.001 | 0.005 |
+| ss_hot | 0 | stage 1 residue | 0.089 | 0.056 | 0.044 | 0.023 | 0.011 |
+| ss_hot | 0 | stage 2 residue | 0.047 | 0.019 | 0.009 | 0.005 | 0.001 |
+| ss_hot | 0 | stage 3 residue | 0.016 | 0.016 | 0.002 | 0.004 | 0.004 |
 | ss_hot | 1 | sampling instant | 0.014 | 0.014 | 0.001 | 0.001 | 0.001 |
 | ss_hot | 1 | source to pins | 0.006 | 0.002 | 0.001 | 0.000 | 0.000 |
 | ss_hot | 1 | stage 1 sampling | 0.174 | 0.012 | 0.004 | 0.001 | 0.001 |
-| ss_hot | 1 | stage 1 residue | 0.103 | 0.074 | 0.060 | 0.030 | 0.015 |
-| ss_hot | 1 | stage 2 residue | 0.039 | 0.031 | 0.019 | 0.011 | 0.006 |
-| ss_hot | 1 | stage 3 residue | 0.021 | 0.020 | 0.006 | 0.010 | 0.003 |
-| ss_cold | 0 | sampling instant | 0.026 | 0.026 | 0.001 | 0.007 | 0.006 |
-| ss_cold | 0 | source to pins | 0.090 | 0.013 | 0.010 | 0.004 | 0.001 |
-| ss_cold | 0 | stage 1 sampling | 1.663 | 0.114 | 0.104 | 0.035 | 0.014 |
-| ss_cold | 0 | stage 1 residue | 0.124 | 0.054 | 0.044 | 0.018 | 0.011 |
-| ss_cold | 0 | stage 2 residue | 0.055 | 0.018 | 0.002 | 0.005 | 0.003 |
-| ss_cold | 0 | stage 3 residue | 0.029 | 0.020 | 0.015 | 0.008 | 0.003 |
-| ss_cold | 1 | sampling instant | 0.014 | 0.014 | 0.000 | 0.001 | 0.000 |
-| ss_cold | 1 | source to pins | 0.059 | 0.046 | 0.008 | 0.012 | 0.008 |
-| ss_cold | 1 | stage 1 sampling | 0.228 | 0.044 | 0.017 | 0.011 | 0.008 |
-| ss_cold | 1 | stage 1 residue | 0.081 | 0.067 | 0.055 | 0.026 | 0.013 |
-| ss_cold | 1 | stage 2 residue | 0.038 | 0.022 | 0.014 | 0.004 | 0.003 |
-| ss_cold | 1 | stage 3 residue | 0.028 | 0.021 | 0.013 | 0.009 | 0.002 |
-| ff_cold | 0 | sampling instant | 0.017 | 0.017 | 0.003 | 0.003 | 0.002 |
-| ff_cold | 0 | source to pins | 0.072 | 0.028 | 0.007 | 0.005 | 0.004 |
-| ff_cold | 0 | stage 1 sampling | 0.394 | 0.037 | 0.006 | 0.002 | 0.003 |
-| ff_cold | 0 | stage 1 residue | 0.076 | 0.057 | 0.045 | 0.018 | 0.004 |
-| ff_cold | 0 | stage 2 residue | 0.052 | 0.023 | 0.011 | 0.002 | 0.001 |
-| ff_cold | 0 | stage 3 residue | 0.017 | 0.017 | 0.001 | 0.005 | 0.006 |
+| ss_hot | 1 | stage 1 residue | 0.083 | 0.062 | 0.050 | 0.025 | 0.013 |
+| ss_hot | 1 | stage 2 residue | 0.037 | 0.023 | 0.013 | 0.008 | 0.005 |
+| ss_hot | 1 | stage 3 residue | 0.017 | 0.017 | 0.004 | 0.008 | 0.003 |
+| ss_cold | 0 | sampling instant | 0.025 | 0.025 | 0.002 | 0.007 | 0.003 |
+| ss_cold | 0 | source to pins | 0.088 | 0.015 | 0.011 | 0.005 | 0.001 |
+| ss_cold | 0 | stage 1 sampling | 1.665 | 0.114 | 0.102 | 0.038 | 0.016 |
+| ss_cold | 0 | stage 1 residue | 0.126 | 0.054 | 0.047 | 0.016 | 0.008 |
+| ss_cold | 0 | stage 2 residue | 0.054 | 0.020 | 0.006 | 0.007 | 0.006 |
+| ss_cold | 0 | stage 3 residue | 0.033 | 0.023 | 0.017 | 0.007 | 0.003 |
+| ss_cold | 1 | sampling instant | 0.014 | 0.014 | 0.000 | 0.001 | 0.001 |
+| ss_cold | 1 | source to pins | 0.059 | 0.046 | 0.009 | 0.011 | 0.008 |
+| ss_cold | 1 | stage 1 sampling | 0.229 | 0.044 | 0.018 | 0.010 | 0.008 |
+| ss_cold | 1 | stage 1 residue | 0.074 | 0.061 | 0.051 | 0.022 | 0.012 |
+| ss_cold | 1 | stage 2 residue | 0.040 | 0.020 | 0.010 | 0.002 | 0.003 |
+| ss_cold | 1 | stage 3 residue | 0.028 | 0.022 | 0.014 | 0.009 | 0.002 |
+| ff_cold | 0 | sampling instant | 0.016 | 0.016 | 0.003 | 0.003 | 0.002 |
+| ff_cold | 0 | source to pins | 0.073 | 0.030 | 0.007 | 0.004 | 0.004 |
+| ff_cold | 0 | stage 1 sampling | 0.393 | 0.039 | 0.007 | 0.001 | 0.003 |
+| ff_cold | 0 | stage 1 residue | 0.073 | 0.054 | 0.042 | 0.018 | 0.004 |
+| ff_cold | 0 | stage 2 residue | 0.054 | 0.022 | 0.009 | 0.002 | 0.000 |
+| ff_cold | 0 | stage 3 residue | 0.017 | 0.016 | 0.001 | 0.004 | 0.005 |
 | ff_cold | 1 | sampling instant | 0.021 | 0.021 | 0.001 | 0.001 | 0.001 |
-| ff_cold | 1 | source to pins | 0.029 | 0.022 | 0.007 | 0.004 | 0.003 |
-| ff_cold | 1 | stage 1 sampling | 0.072 | 0.029 | 0.007 | 0.004 | 0.002 |
-| ff_cold | 1 | stage 1 residue | 0.098 | 0.074 | 0.060 | 0.029 | 0.015 |
-| ff_cold | 1 | stage 2 residue | 0.045 | 0.031 | 0.019 | 0.007 | 0.003 |
-| ff_cold | 1 | stage 3 residue | 0.022 | 0.021 | 0.003 | 0.002 | 0.004 |
+| ff_cold | 1 | source to pins | 0.031 | 0.022 | 0.006 | 0.004 | 0.003 |
+| ff_cold | 1 | stage 1 sampling | 0.072 | 0.029 | 0.006 | 0.005 | 0.003 |
+| ff_cold | 1 | stage 1 residue | 0.089 | 0.067 | 0.054 | 0.026 | 0.014 |
+| ff_cold | 1 | stage 2 residue | 0.045 | 0.026 | 0.015 | 0.005 | 0.002 |
+| ff_cold | 1 | stage 3 residue | 0.020 | 0.019 | 0.002 | 0.002 | 0.004 |
 | ff_hot | 0 | sampling instant | 0.006 | 0.006 | 0.001 | 0.001 | 0.001 |
-| ff_hot | 0 | source to pins | 0.056 | 0.003 | 0.001 | 0.001 | 0.001 |
-| ff_hot | 0 | stage 1 sampling | 0.570 | 0.027 | 0.007 | 0.004 | 0.003 |
-| ff_hot | 0 | stage 1 residue | 0.129 | 0.092 | 0.073 | 0.032 | 0.009 |
-| ff_hot | 0 | stage 2 residue | 0.057 | 0.046 | 0.035 | 0.011 | 0.005 |
-| ff_hot | 0 | stage 3 residue | 0.025 | 0.025 | 0.005 | 0.010 | 0.010 |
+| ff_hot | 0 | source to pins | 0.056 | 0.003 | 0.001 | 0.001 | 0.000 |
+| ff_hot | 0 | stage 1 sampling | 0.569 | 0.027 | 0.007 | 0.004 | 0.004 |
+| ff_hot | 0 | stage 1 residue | 0.107 | 0.080 | 0.061 | 0.028 | 0.007 |
+| ff_hot | 0 | stage 2 residue | 0.053 | 0.036 | 0.026 | 0.008 | 0.004 |
+| ff_hot | 0 | stage 3 residue | 0.021 | 0.021 | 0.003 | 0.008 | 0.009 |
 | ff_hot | 1 | sampling instant | 0.021 | 0.021 | 0.001 | 0.001 | 0.001 |
 | ff_hot | 1 | source to pins | 0.009 | 0.002 | 0.001 | 0.000 | 0.000 |
 | ff_hot | 1 | stage 1 sampling | 0.090 | 0.015 | 0.002 | 0.002 | 0.001 |
-| ff_hot | 1 | stage 1 residue | 0.224 | 0.149 | 0.121 | 0.061 | 0.030 |
-| ff_hot | 1 | stage 2 residue | 0.088 | 0.083 | 0.056 | 0.024 | 0.008 |
-| ff_hot | 1 | stage 3 residue | 0.042 | 0.040 | 0.015 | 0.009 | 0.007 |
+| ff_hot | 1 | stage 1 residue | 0.170 | 0.118 | 0.095 | 0.048 | 0.023 |
+| ff_hot | 1 | stage 2 residue | 0.063 | 0.061 | 0.040 | 0.017 | 0.006 |
+| ff_hot | 1 | stage 3 residue | 0.032 | 0.031 | 0.010 | 0.006 | 0.006 |
 <!-- end tone -->
 
 <!-- couplings -->
