@@ -310,11 +310,12 @@ the pair and are taken up with it.
        ``make couplings`` in ``doc/records.md``. The couplings record
        (2026-12-24, tt) gives 0.115 LSB on the extracted core and
        0.044 LSB with every coupling that touches a summing-side net moved
-       to ground. In the clean-clone CI run of commit 2b72f3d
-       (2026-12-24) the residue error was at most 0.158 LSB (ff_hot,
-       0.115 at tt), the code error 0 at every corner, the gain error of
-       the convert bench's fitted model -0.042 to +0.044%, and stage 1's
-       phase margin on the extracted core at least 66.4 degrees.
+       to ground (before the 5/2 loads of R20). In the clean-clone CI run
+       of commit f238025 (2026-12-24, with those loads) the residue error
+       was at most 0.157 LSB (ff_hot, 0.108 at tt), the code error 0 at
+       every corner, the gain error of the convert bench's fitted model
+       -0.012 to +0.054%, and stage 1's phase margin on the extracted core
+       at least 68.1 degrees.
    * - R20
      - A sample after an over-range one carried memory: the over-range
        record missed by 3 LSB at ss_cold on a far-end level, and a
@@ -371,4 +372,5 @@ the pair and are taken up with it.
        the model within 0.98 dB of the transistors at every corner and
        mode, so the 47.5 dB aim is met everywhere (before the loads
        changed, 47.05 dB at ff_hot in the slow mode; three attempts in
-       ``doc/attempts/tone_ff_hot_slow.rst``).
+       ``doc/attempts/tone_ff_hot_slow.rst``). In CI the model's sndr
+       row gives 48.88 to 49.81 dB (clean-clone run of f238025).

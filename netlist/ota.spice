@@ -67,7 +67,8 @@ xsinkb outn cmc vss vss sky130_fd_pr__nfet_01v8 w=7.2 l=2 as=2.088 ad=2.088 ps=1
 * stage in both modes. With the 5/2 loads, 4.5/0.35 gives 68.1 degrees at ff_hot on the
 * extracted core against 65.6 with 5.5/0.35 (core_loop); wider devices cost margin at
 * ff_hot, and much narrower ones put the zero under the crossover at ss_cold in the slow
-* mode, where the loop gain flattens (89 degrees there with 4.5/0.35).
+* mode, where the loop gain flattens: with 4.5/0.35 amplifier 1 keeps 89 degrees there,
+* but amplifier 3 in stage 6's lighter loop falls to 64 degrees (stability, 75.7 before)
 xnula d1a y za vdd sky130_fd_pr__pfet_01v8_lvt w=4.5 l=0.35 as=1.305 ad=1.305 ps=9.58 pd=9.58
 xnulb d1b y zb vdd sky130_fd_pr__pfet_01v8_lvt w=4.5 l=0.35 as=1.305 ad=1.305 ps=9.58 pd=9.58
 * 450 fF, to keep the crossover under the pole that the 40/1 gate puts on d1

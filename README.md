@@ -29,7 +29,7 @@ every bias current is divided by 8.
 
 Each row of the specification, with its worst figure over the five corners
 (and both modes where the row holds both), from the clean-clone `.ci/run`
-of commit 2b72f3d (2026-12-24, empty HOME, 8 cores), which ended
+of commit f238025 (2026-12-24, empty HOME, 8 cores), which ended
 `SIGNOFF PASS` for both configurations. "Extracted core" means transistors
 with amplifier 1 and stages 1 and 2 simulated from the drawn layout
 (wiring capacitance, no wire resistance) and every other block from its
@@ -41,20 +41,20 @@ every corner, the ports, timing and the records outside CI.
 |---|---|---|---|---|
 | code_error: code error, 32 DC levels, 4 MS/s | ≤ 1 LSB | 0 | every corner | transistors, extracted core |
 | code_error_slow: code error, 32 DC levels, 0.5 MS/s | ≤ 1 LSB | 0 | tt (the row's corner) | transistors, extracted core |
-| residue_error: stage 1 residue error | ≤ 0.5 LSB | 0.158 | ff_hot | transistors, extracted core |
-| pm_stage1: amplifier 1, stage 1 loop | ≥ 60° | 66.5° | ff_hot, 4 MS/s | extracted core |
-| pm_stage2: amplifier 1, stage 2 loop | ≥ 60° | 72.6° | ff_hot, 4 MS/s | extracted core |
-| pm_stage3: amplifier 2, stage 3 loop | ≥ 60° | 76.3° | ff_hot, 4 MS/s | schematic with estimated wire loads |
-| pm_stage4: amplifier 2, stage 4 loop | ≥ 60° | 76.3° | ff_hot, 4 MS/s | schematic with estimated wire loads |
-| pm_stage5: amplifier 3, stage 5 loop | ≥ 60° | 75.7° | ff_hot, 4 MS/s | schematic with estimated wire loads |
-| pm_stage6: amplifier 3, stage 6 loop | ≥ 60° | 75.7° | ss_cold, 0.5 MS/s | schematic with estimated wire loads |
-| pm_cm: common-mode loops | ≥ 60° | 97.4° | ss_hot, 4 MS/s | schematic with estimated wire loads |
+| residue_error: stage 1 residue error | ≤ 0.5 LSB | 0.157 | ff_hot | transistors, extracted core |
+| pm_stage1: amplifier 1, stage 1 loop | ≥ 60° | 68.2° | ff_hot, 4 MS/s | extracted core |
+| pm_stage2: amplifier 1, stage 2 loop | ≥ 60° | 74.2° | ff_hot, 4 MS/s | extracted core |
+| pm_stage3: amplifier 2, stage 3 loop | ≥ 60° | 78.7° | ff_cold, 0.5 MS/s | schematic with estimated wire loads |
+| pm_stage4: amplifier 2, stage 4 loop | ≥ 60° | 78.7° | ff_cold, 0.5 MS/s | schematic with estimated wire loads |
+| pm_stage5: amplifier 3, stage 5 loop | ≥ 60° | 78.4° | ff_hot, 4 MS/s | schematic with estimated wire loads |
+| pm_stage6: amplifier 3, stage 6 loop | ≥ 60° | 64.2° | ss_cold, 0.5 MS/s | schematic with estimated wire loads |
+| pm_cm: common-mode loops | ≥ 60° | 89.1° | ff_hot, 4 MS/s | schematic with estimated wire loads |
 | startup: bias settling after the supply ramp | ≤ 20 µs | 2.86 µs | ss_cold, 0.5 MS/s | schematic |
 | comparator_offset: 3σ of 50 mismatch samples | ±30 mV | -18.3 to +20.8 mV | tt | schematic |
 | power_fast: power at 4 MS/s | ≤ 1500 µW | 544.5 µW | tt (the row's corner) | transistors, extracted core |
-| power_slow: power at 0.5 MS/s | ≤ 200 µW | 72.1 µW | tt (the row's corner) | transistors, extracted core |
-| sndr: SNDR near Nyquist, with noise | ≥ 46 dB | 49.24 dB | ss_cold | model |
-| dnl: largest DNL (stretch) | ≤ 0.5 LSB | 0.189 LSB | ff_hot | model |
+| power_slow: power at 0.5 MS/s | ≤ 200 µW | 72.3 µW | tt (the row's corner) | transistors, extracted core |
+| sndr: SNDR near Nyquist, with noise | ≥ 46 dB | 48.88 dB | tt | model |
+| dnl: largest DNL (stretch) | ≤ 0.5 LSB | 0.283 LSB | tt | model |
 | model_match: model against transistors, 32 levels | ≤ 1 LSB | 0 | every corner | model and extracted core |
 | cap_matching: stage 1 Cs/Cf, σ of 30 samples (stretch) | no bound | 0.038% | tt | extracted core |
 | logic_failures: logic against the model's codes | 0 | 0 | logic bench | Icarus |
@@ -66,26 +66,25 @@ every corner, the ports, timing and the records outside CI.
 | hold_slack_fast | ≥ 0 ns | 0.160 ns | kit's fast Liberty corner | OpenROAD flow |
 
 The project's own rows hold the margins beyond the specification: stage 1's
-residue error at most 0.2 LSB (worst 0.158 LSB at ff_hot), amplifier 1's
-stage 1 phase margin on the extracted core alone at least 60° (worst 66.4°
-at ff_hot) and its loop gain at least 42 dB (worst 45.3 dB at ff_hot in the
+residue error at most 0.2 LSB (worst 0.157 LSB at ff_hot), amplifier 1's
+stage 1 phase margin on the extracted core alone at least 60° (worst 68.1°
+at ff_hot) and its loop gain at least 42 dB (worst 48.1 dB at ff_hot in the
 0.5 MS/s mode), and the phases, the switches and amplifier 2's own loop.
 
-`signoff/pending` holds three lines: the tone aim and CI's CPU time named below, and the over-range follower of the recorded
-over-range run (design review R8 and R20), which misses by 2 LSB at ff_hot in
-the 0.5 MS/s mode on the extracted core (`make overrange`, 2026-12-24).
-Outside CI, the transistor tone record (`make tone`, 2026-12-24, extracted
-core, no noise) gives 48.25 to 50.59 dB SINAD near Nyquist at every corner
-in both modes but ff_hot at 0.5 MS/s, where it gives 47.05 dB against the
-design review's aim of 47.5 dB; the model is within 0.91 dB of it on the
-same instants everywhere.
-The four planted faults were caught. The clean-clone run of commit a389bc7
-(2026-12-24, the same figures) took 207.6 CPU-minutes (user plus system
-time) and 70.1 minutes on 8 cores with at most four other simulations
-beside it, and the run of 2b72f3d 199.9 CPU-minutes and 79.7 minutes with
-up to twelve. Both are over the project's budget of 180 CPU-minutes, and
-the specification's aim of 30 minutes is not met; cutting CI's time is the
-next step (design review R3 and R22).
+Outside CI, on the extracted core with the current amplifier (commit
+2f4d50e, 2026-12-24): the transistor tone record (`make tone`, no noise)
+gives 47.67 to 50.59 dB SINAD near Nyquist at every corner in both modes,
+against the design review's aim of 47.5 dB, with the model within 0.98 dB of
+it on the same instants; the over-range record (`make overrange`) converts
+every level after a ±0.65 V or ±0.7 V level within 1 LSB at tt, ss_cold and
+ff_hot in both modes (design review R8 and R20).
+The four planted faults were caught.
+
+`signoff/pending` holds one line: CI's CPU time. The clean-clone run of
+commit f238025 (2026-12-24) took 183.7 CPU-minutes (user plus system time)
+and 64.7 minutes on 8 cores, four simulations at a time, over the project's
+budget of 180 CPU-minutes; the specification's aim of 30 minutes is not met
+either. Cutting CI's time is the next step (design review R3 and R22).
 
 ## Layout
 
@@ -94,7 +93,7 @@ next step (design review R3 and R22).
 The core (amplifier 1 with its gap-reset switches and CMFB, and the switches,
 capacitors and reference selection of stages 1 and 2) is drawn by
 `layout/core.tcl` in Magic and covers 21815 um^2 (93.08 um by 234.37 um, the
-bounding box of the GDS that the clean-clone run of commit 2b72f3d built).
+bounding box of the GDS that the clean-clone run of commit f238025 built).
 Each stage's Cs and Cf units stand in a common-centroid array with a ring of
 dummies, the input pair is interdigitated (ABBA), and the loads, the second
 stage and every bus are mirrored about the differential axis. The

@@ -64,7 +64,7 @@ its fast corner), from the routed netlist of the flow bench (`signoff sim`,
 
 ## Results
 
-The figures below come from the clean-clone `.ci/run` of commit 2b72f3d on
+The figures below come from the clean-clone `.ci/run` of commit f238025 on
 2026-12-24 (8 cores, empty HOME), which runs `signoff run` on every
 configuration in `signoff/` and ended `SIGNOFF PASS` for both.
 The 4 MS/s mode is slow = 0. The corners are tt (1.8 V, 27 °C), ss_hot
@@ -82,13 +82,13 @@ Source column says which, and names the model where a figure comes from it.
 | Code error, 32 levels at 4 MS/s (convert) | ≤ 1 LSB | extracted core | 0 | 0 | 0 | 0 | 0 |
 | Code error, 32 levels at 0.5 MS/s (convert_slow) | ≤ 1 LSB | extracted core | 0 | | | | |
 | Model against transistors, 32 levels at 4 MS/s (convert) | ≤ 1 LSB | model and extracted core | 0 | 0 | 0 | 0 | 0 |
-| SNDR at 511/1024 of fs (model) | ≥ 46 dB | model | 49.67 | 49.59 | 49.24 | 49.84 | 49.31 |
-| Largest DNL, stretch row (model) | ≤ 0.5 LSB | model | 0.063 | 0.063 | 0.063 | 0.126 | 0.189 |
-| Model against transistors, 16 tracked samples (model) | ≤ 0.5 LSB | model and extracted core | 0.042 | 0.027 | 0.075 | 0.042 | 0.049 |
-| Stage 1 residue error, input-referred (residue) | ≤ 0.5 LSB | extracted core | 0.115 | 0.113 | 0.090 | 0.114 | 0.158 |
-| Stage 1 residue margin, project row (residue) | ≤ 0.2 LSB | extracted core | 0.115 | 0.113 | 0.090 | 0.114 | 0.158 |
+| SNDR at 511/1024 of fs (model) | ≥ 46 dB | model | 48.88 | 49.58 | 49.19 | 49.81 | 49.61 |
+| Largest DNL, stretch row (model) | ≤ 0.5 LSB | model | 0.283 | 0.063 | 0.064 | 0.125 | 0.158 |
+| Model against transistors, 16 tracked samples (model) | ≤ 0.5 LSB | model and extracted core | 0.042 | 0.024 | 0.073 | 0.070 | 0.041 |
+| Stage 1 residue error, input-referred (residue) | ≤ 0.5 LSB | extracted core | 0.108 | 0.106 | 0.116 | 0.100 | 0.157 |
+| Stage 1 residue margin, project row (residue) | ≤ 0.2 LSB | extracted core | 0.108 | 0.106 | 0.116 | 0.100 | 0.157 |
 | Power at 4 MS/s (convert) | ≤ 1500 µW | extracted core | 544.5 | 548.0 | 370.3 | 579.4 | 904.1 |
-| Power at 0.5 MS/s (convert_slow) | ≤ 200 µW | extracted core | 72.1 | | | | |
+| Power at 0.5 MS/s (convert_slow) | ≤ 200 µW | extracted core | 72.3 | | | | |
 
 The 0.5 MS/s code error and power are held at tt alone, and the power at
 4 MS/s is specified at tt, so the other corners are shown for information.
@@ -102,31 +102,31 @@ gain are:
 
 | Figure (convert, fitted model) | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| Gain error (%) | +0.029 | +0.001 | +0.015 | +0.044 | -0.042 |
-| Offset at 0 V (LSB) | +0.056 | +0.053 | +0.067 | +0.066 | +0.061 |
-| INL after offset and gain (LSB) | 0.087 | 0.086 | 0.085 | 0.079 | 0.169 |
-| DNL after offset and gain (LSB) | 0.094 | 0.063 | 0.125 | 0.125 | 0.219 |
+| Gain error (%) | +0.037 | +0.018 | +0.038 | +0.054 | -0.012 |
+| Offset at 0 V (LSB) | +0.055 | +0.049 | +0.060 | +0.064 | +0.055 |
+| INL after offset and gain (LSB) | 0.071 | 0.073 | 0.077 | 0.075 | 0.123 |
+| DNL after offset and gain (LSB) | 0.093 | 0.063 | 0.062 | 0.094 | 0.156 |
 
 The model's parameters at each corner, as the model bench fitted them:
 
 | Parameter | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| Stage 1 tracking delay at mid-scale (ns) | 0.77 | 1.29 | 1.72 | 0.44 | 0.56 |
-| Stage 1 carry (mV/V) | +0.20 | +0.67 | +0.46 | -0.38 | +0.24 |
+| Stage 1 tracking delay at mid-scale (ns) | 0.77 | 1.29 | 1.73 | 0.44 | 0.56 |
+| Stage 1 carry (mV/V) | +0.16 | +0.73 | +0.09 | -0.84 | -0.30 |
 | Comparator offset on the ladder's taps (mV) | -18.9 | -14.9 | -19.4 | -23.8 | -17.8 |
-| Stage 1 input-referred noise (µV rms) | 209 | 228 | 162 | 194 | 262 |
-| Pair stage input-referred noise (µV rms) | 266 | 285 | 217 | 259 | 335 |
+| Stage 1 input-referred noise (µV rms) | 209 | 228 | 163 | 195 | 263 |
+| Pair stage input-referred noise (µV rms) | 270 | 286 | 223 | 266 | 337 |
 
 ### Amplifiers, bias and phases
 
 | Row | Limit | Source | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|---|
-| Worst differential phase margin, 4 MS/s (stability) | ≥ 60° | extracted core (stages 1, 2), schematic (3 to 6) | 69.6 (stage 1) | 69.8 (stage 1) | 79.4 (stage 1) | 71.5 (stage 1) | 66.5 (stage 1) |
-| Worst differential phase margin, 0.5 MS/s (stability) | ≥ 60° | extracted core (stages 1, 2), schematic (3 to 6) | 77.0 (stage 1) | 75.9 (stage 1) | 75.7 (stage 6) | 81.6 (stage 6) | 76.6 (stage 1) |
-| Common-mode phase margin, 4 MS/s (stability) | ≥ 60° | schematic, with estimated wire loads | 100.4 | 97.4 | 105.1 | 102.9 | 100.3 |
-| Common-mode phase margin, 0.5 MS/s (stability) | ≥ 60° | schematic, with estimated wire loads | 108.3 | 103.1 | 122.9 | 120.3 | 105.6 |
-| Amplifier 2 alone, phase margin, 4 MS/s (pair_loop) | ≥ 60° | schematic | 83.3 | 78.5 | 104.8 | 91.5 | 76.2 |
-| Amplifier 2 alone, phase margin, 0.5 MS/s (pair_loop) | ≥ 60° | schematic | 96.3 | 84.5 | 92.6 | 98.5 | 83.5 |
+| Worst differential phase margin, 4 MS/s (stability) | ≥ 60° | extracted core (stages 1, 2), schematic (3 to 6) | 72.6 (stage 1) | 72.5 (stage 1) | 83.4 (stage 1) | 74.4 (stage 1) | 68.2 (stage 1) |
+| Worst differential phase margin, 0.5 MS/s (stability) | ≥ 60° | extracted core (stages 1, 2), schematic (3 to 6) | 79.4 (stage 1) | 77.6 (stage 1) | 64.2 (stage 6) | 66.5 (stage 6) | 77.2 (stage 1) |
+| Common-mode phase margin, 4 MS/s (stability) | ≥ 60° | schematic, with estimated wire loads | 91.3 | 89.2 | 98.9 | 92.3 | 89.1 |
+| Common-mode phase margin, 0.5 MS/s (stability) | ≥ 60° | schematic, with estimated wire loads | 102.1 | 97.1 | 119.8 | 113.9 | 95.7 |
+| Amplifier 2 alone, phase margin, 4 MS/s (pair_loop) | ≥ 60° | schematic | 87.6 | 81.7 | 110.2 | 96.6 | 79.1 |
+| Amplifier 2 alone, phase margin, 0.5 MS/s (pair_loop) | ≥ 60° | schematic | 100.0 | 86.8 | 79.2 | 79.6 | 85.3 |
 | Bias settling after the supply ramp, 4 MS/s (startup) | ≤ 20 µs | schematic | 0 | 0 | 0.023 | 0 | 0 |
 | Bias settling after the supply ramp, 0.5 MS/s (startup) | ≤ 20 µs | schematic | 1.41 | 1.28 | 2.86 | 1.32 | 0.84 |
 | Comparator offset, 3σ of 50 mismatch samples (offset) | ±30 mV | schematic | -18.3 to 20.8 | | | | |
@@ -134,6 +134,12 @@ The model's parameters at each corner, as the model bench fitted them:
 | Non-overlap gap, shorter and longer (phases) | 3 to 12 ns | schematic | 7.00, 7.01 | 10.52, 10.59 | 10.24, 10.39 | 5.06, 5.10 | 5.49, 5.56 |
 | Lead of the advanced phases (phases) | 1.5 to 6 ns | schematic | 2.69, 2.70 | 3.27, 3.31 | 3.92, 3.98 | 1.84, 1.84 | 2.05, 2.09 |
 | Gap-reset pulse width (phases) | ≥ 2 ns | schematic | 3.46 | 5.29 | 5.07 | 2.61 | 2.66 |
+
+The nulling devices of 4.5/0.35 (commit 2f4d50e, which gave amplifier 1 its
+margin back with the 5/2 first-stage loads) cost amplifiers 2 and 3 margin
+in their lighter loops at 0.5 MS/s in the cold corners: stage 6 keeps 64.2°
+at ss_cold and 66.5° at ff_cold, where it had 75.7° and 81.6° before, and
+the common-mode loops lost 4 to 9°.
 
 A start-up time of 0 means that the bias was within 2% of its final current
 before the supply ramp ended. The common-mode loops of amplifier 1 are
@@ -145,10 +151,10 @@ and two rows on the extracted core alone:
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| Amplifier 1 stage 1 phase margin, 4 MS/s (core_loop) | ≥ 60° | 69.4 | 69.8 | 79.1 | 71.2 | 66.4 |
-| Amplifier 1 stage 1 phase margin, 0.5 MS/s (core_loop) | ≥ 60° | 76.8 | 75.9 | 84.7 | 82.0 | 76.6 |
-| Amplifier 1 stage 1 loop gain at 1 kHz, 4 MS/s (core_loop) | ≥ 42 dB | 57.6 | 56.3 | 58.2 | 57.7 | 50.5 |
-| Amplifier 1 stage 1 loop gain at 1 kHz, 0.5 MS/s (core_loop) | ≥ 42 dB | 54.3 | 53.0 | 54.0 | 54.5 | 45.3 |
+| Amplifier 1 stage 1 phase margin, 4 MS/s (core_loop) | ≥ 60° | 72.4 | 72.5 | 83.2 | 74.2 | 68.1 |
+| Amplifier 1 stage 1 phase margin, 0.5 MS/s (core_loop) | ≥ 60° | 79.2 | 77.5 | 88.9 | 84.3 | 77.2 |
+| Amplifier 1 stage 1 loop gain at 1 kHz, 4 MS/s (core_loop) | ≥ 42 dB | 59.3 | 58.5 | 59.4 | 59.1 | 52.8 |
+| Amplifier 1 stage 1 loop gain at 1 kHz, 0.5 MS/s (core_loop) | ≥ 42 dB | 56.3 | 55.6 | 55.5 | 56.3 | 48.1 |
 
 The capacitor matching of the drawn core, a stretch row, is 0.038% (standard
 deviation of stage 1's Cs/Cf over 30 mismatch samples at tt, extracted core);
