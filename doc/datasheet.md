@@ -223,8 +223,12 @@ comparator offset from the same ramps, and runs the noiseless model on the
 |---|---|
 | ![Model spectrum](model_spectrum.png) | ![Model DNL and INL](model_linearity.png) |
 
-Both plots come from `make plots` at tt (2026-12-24, commit d0d996e):
-SNDR 49.67 dB, largest DNL 0.063 LSB and largest INL 0.101 LSB.
+Both plots come from `make plots` at tt (2026-12-24, commit ad4c6cc, the
+circuit of the CI run named under Results): SNDR 48.88 dB, largest DNL
+0.283 LSB and largest INL 0.339 LSB, where the circuit before the 5/2
+first-stage loads gave 49.67 dB, 0.063 LSB and 0.101 LSB (commit d0d996e).
+The larger INL at tt follows the model's stage fit at that corner; its
+source was not traced.
 
 Note that the model does not carry the wrong comparator decisions that the
 whole-pipeline decks show at ngspice's default `reltol`, which are numerical
@@ -339,5 +343,5 @@ Miller capacitor. Stage 1's phase margin on the extracted core stays above
 
 The residue plot shows stage 1's output through the residue bench's last
 four amplify phases (p2a high), at tt on the extracted core (`make plots`,
-2026-12-24, commit d0d996e, residue error 0.115 LSB). Each threshold sample follows a full-scale
+2026-12-24, commit ad4c6cc, residue error 0.108 LSB). Each threshold sample follows a full-scale
 sample, and the gap reset starts every amplify phase from zero.
