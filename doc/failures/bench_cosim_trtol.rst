@@ -30,5 +30,26 @@ that the co-simulated logic registered were off by up to 3 LSB. The cause
 was not traced further; the suspect is the timing of the bridges' events
 against the logic's clock once the steps are longer.
 
-Not taken: the convert benches keep trtol 1. A shorter convert bench needs
-another way (R22 stays open).
+Not taken: the convert benches keep trtol 1 (R22 stays open).
+
+Middle values, tried the same day on commit 0757c3d in copies of the tree,
+five simulations at a time on the 8-core machine, so the wall times are
+rough (the clean-clone CI of f238025 ran convert at tt in 14.7 minutes with
+four at a time):
+
+=============================  =========  ==========  ===========  =================  =======
+Run                            Wall time  Code error  model_match  Fitted gain error  INL fit
+=============================  =========  ==========  ===========  =================  =======
+convert tt, trtol 1 (CI)       14.7 min   0 LSB       0 LSB        +0.0367%           0.071
+convert tt, ``xtrtol=3``       12.3 min   0 LSB       0 LSB        +0.0353%           0.086
+convert tt, ``xtrtol=2``       15.0 min   0 LSB       0 LSB        +0.0453%           0.085
+convert ff_hot, trtol 1 (CI)   -          0 LSB       0 LSB        -0.0119%           0.123
+convert ff_hot, ``xtrtol=3``   12.0 min   0 LSB       0 LSB        -0.0122%           0.134
+convert_slow tt, ``xtrtol=3``  13.4 min   0 LSB       -            -                  -
+convert_slow tt, ``xtrtol=2``  16.0 min   0 LSB       -            -                  -
+=============================  =========  ==========  ===========  =================  =======
+
+At 3 and 2 the codes stay exact at the corners run, and the fitted figures
+move by about the scatter that other changes of the time step give (the
+INL fit by 0.015 LSB). The gain in time was not measured on a quiet
+machine, and the other corners were not run, so neither value is taken yet.
