@@ -22,9 +22,9 @@ xtail tail ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd
 
 * First-stage loads
 * two units of xcdio each, 7.5 uA; equal units keep the 2:1 ratio at every corner. 5/2
-* doubles their output resistance at the same Vsg: with 2.5/1 the loop gain at ff_hot in
-* the slow mode was 45 dB and the tone there gave 47.05 dB SINAD, 49.4 dB on the schematic
-* with 5/2 (doc/attempts/tone_ff_hot_slow.rst)
+* doubles L at the W/L, so the Vsg, of 2.5/1: loop gain at ff_hot in the slow mode 48.1 dB
+* against 45.3 (core_loop), tone there 47.67 against 47.05 dB SINAD (make tone, extracted);
+* 2.5/2 gave no gain, its larger Vsg leaving less Vsd above saturation (doc/attempts)
 xlda1 d1a pld vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=2 as=1.45 ad=1.45 ps=10.58 pd=10.58
 xlda2 d1a pld vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=2 as=1.45 ad=1.45 ps=10.58 pd=10.58
 xldb1 d1b pld vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=2 as=1.45 ad=1.45 ps=10.58 pd=10.58
