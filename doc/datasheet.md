@@ -139,7 +139,8 @@ The nulling devices of 4.5/0.35 (commit 2f4d50e, which gave amplifier 1 its
 margin back with the 5/2 first-stage loads) cost amplifiers 2 and 3 margin
 in their lighter loops at 0.5 MS/s in the cold corners: stage 6 keeps 64.2°
 at ss_cold and 66.5° at ff_cold, where it had 75.7° and 81.6° before, and
-the common-mode loops lost 4 to 9°.
+the common-mode loops lost 4 to 9° (stability bench in the CI run named
+above; amplifiers 2 and 3 from their schematics with estimated wire loads).
 
 A start-up time of 0 means that the bias was within 2% of its final current
 before the supply ramp ended. The common-mode loops of amplifier 1 are
