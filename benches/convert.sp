@@ -8,6 +8,9 @@ Whole converter, 32 DC levels at 4 MS/s
 
 .control
 set num_threads=1
+* keep the transistors at the truncation-error factor 3 although the deck holds XSPICE
+* devices, which would lower it to 1 (doc/failures/bench_cosim_trtol.rst)
+set xtrtol=3
 let tstop = (warm+40)*tclk
 tran 1n $&tstop
 

@@ -1,7 +1,8 @@
 Convert benches with the analog time-step control of the other benches
 ======================================================================
 
-Tried to shorten CI (design review R22), 2026-12-24, not taken.
+Tried to shorten CI (design review R22), 2026-12-24; ``xtrtol=3`` taken for
+the convert benches (see the end).
 
 With the correction logic's XSPICE devices (the bridges and the Icarus
 co-simulation) in a deck, ngspice lowers the truncation-error factor trtol
@@ -53,3 +54,29 @@ At 3 and 2 the codes stay exact at the corners run, and the fitted figures
 move by about the scatter that other changes of the time step give (the
 INL fit by 0.015 LSB). The gain in time was not measured on a quiet
 machine, and the other corners were not run, so neither value is taken yet.
+
+The three corners left, on commit 7ad1166 with ``xtrtol=3`` in both convert
+benches, through ``signoff sim signoff/teapipe.toml convert --corner X`` in a
+copy of the tree, three at a time beside single stage-deck simulations (the
+machine held three to seven ngspice runs, so the wall times are rough). The
+clean-clone CI of f238025 (trtol 1, four at a time) is beside each:
+
+==========================  =========  ==========  ===========  =================  =======
+Run                         Wall time  Code error  model_match  Fitted gain error  INL fit
+==========================  =========  ==========  ===========  =================  =======
+convert ss_hot, trtol 1     13.4 min   0 LSB       0 LSB        +0.0182%           0.073
+convert ss_hot, xtrtol=3     8.3 min   0 LSB       0 LSB        +0.0161%           0.077
+convert ss_cold, trtol 1    14.5 min   0 LSB       0 LSB        +0.0378%           0.077
+convert ss_cold, xtrtol=3    9.9 min   0 LSB       0 LSB        +0.0409%           0.084
+convert ff_cold, trtol 1    17.6 min   0 LSB       0 LSB        +0.0542%           0.075
+convert ff_cold, xtrtol=3   16.7 min   0 LSB       0 LSB        +0.0517%           0.075
+==========================  =========  ==========  ===========  =================  =======
+
+Taken: ``set xtrtol=3`` in benches/convert.sp and benches/convert_slow.sp.
+With it the codes and model_match stay 0 at all five corners and at tt in
+the slow mode, and the fitted figures move by the step scatter above. The
+over-range and tone records keep trtol 1 (they are not in CI). ff_cold gains
+little: there the time goes into the Newton iterations at the clock edges
+(the residue deck at ff_cold takes 11 iterations a time point from the
+third clock on against 5.6 at tt, with its time points crowded at every
+half-clock edge), not into the truncation-error steps.
