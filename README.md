@@ -29,7 +29,7 @@ every bias current is divided by 8.
 
 Each row of the specification, with its worst figure over the five corners
 (and both modes where the row holds both), from the clean-clone `.ci/run`
-of commit f238025 (2026-12-24, empty HOME, 8 cores), which ended
+of commit 8f91244 (2026-12-24, empty HOME, 8 cores), which ended
 `SIGNOFF PASS` for both configurations. "Extracted core" means transistors
 with amplifier 1 and stages 1 and 2 simulated from the drawn layout
 (wiring capacitance, no wire resistance) and every other block from its
@@ -51,8 +51,8 @@ every corner, the ports, timing and the records outside CI.
 | pm_cm: common-mode loops | ≥ 60° | 89.1° | ff_hot, 4 MS/s | schematic with estimated wire loads |
 | startup: bias settling after the supply ramp | ≤ 20 µs | 2.86 µs | ss_cold, 0.5 MS/s | schematic |
 | comparator_offset: 3σ of 50 mismatch samples | ±30 mV | -18.3 to +20.8 mV | tt | schematic |
-| power_fast: power at 4 MS/s | ≤ 1500 µW | 544.5 µW | tt (the row's corner) | transistors, extracted core |
-| power_slow: power at 0.5 MS/s | ≤ 200 µW | 72.3 µW | tt (the row's corner) | transistors, extracted core |
+| power_fast: power at 4 MS/s | ≤ 1500 µW | 545.3 µW | tt (the row's corner) | transistors, extracted core |
+| power_slow: power at 0.5 MS/s | ≤ 200 µW | 72.4 µW | tt (the row's corner) | transistors, extracted core |
 | sndr: SNDR near Nyquist, with noise | ≥ 46 dB | 48.88 dB | tt | model |
 | dnl: largest DNL (stretch) | ≤ 0.5 LSB | 0.283 LSB | tt | model |
 | model_match: model against transistors, 32 levels | ≤ 1 LSB | 0 | every corner | model and extracted core |
@@ -80,11 +80,11 @@ every level after a ±0.65 V or ±0.7 V level within 1 LSB at tt, ss_cold and
 ff_hot in both modes (design review R8 and R20).
 The four planted faults were caught.
 
-`signoff/pending` holds one line: CI's CPU time. The clean-clone run of
-commit f238025 (2026-12-24) took 183.7 CPU-minutes (user plus system time)
-and 64.7 minutes on 8 cores, four simulations at a time, over the project's
-budget of 180 CPU-minutes; the specification's aim of 30 minutes is not met
-either. Cutting CI's time is the next step (design review R3 and R22).
+`signoff/pending` holds one line: CI's wall time. The clean-clone run of
+commit 8f91244 (2026-12-24) took 178.7 CPU-minutes (user plus system time),
+within the project's budget of 180, and 64.5 minutes on 8 cores with four
+simulations at a time, against the specification's aim of 30 minutes
+(design review R3 and R22).
 
 ## Layout
 
@@ -93,7 +93,7 @@ either. Cutting CI's time is the next step (design review R3 and R22).
 The core (amplifier 1 with its gap-reset switches and CMFB, and the switches,
 capacitors and reference selection of stages 1 and 2) is drawn by
 `layout/core.tcl` in Magic and covers 21815 um^2 (93.08 um by 234.37 um, the
-bounding box of the GDS that the clean-clone run of commit f238025 built).
+bounding box of the GDS that the clean-clone run of commit 8f91244 built).
 Each stage's Cs and Cf units stand in a common-centroid array with a ring of
 dummies, the input pair is interdigitated (ABBA), and the loads, the second
 stage and every bus are mirrored about the differential axis. The

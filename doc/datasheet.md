@@ -64,7 +64,7 @@ its fast corner), from the routed netlist of the flow bench (`signoff sim`,
 
 ## Results
 
-The figures below come from the clean-clone `.ci/run` of commit f238025 on
+The figures below come from the clean-clone `.ci/run` of commit 8f91244 on
 2026-12-24 (8 cores, empty HOME), which runs `signoff run` on every
 configuration in `signoff/` and ended `SIGNOFF PASS` for both.
 The 4 MS/s mode is slow = 0. The corners are tt (1.8 V, 27 °C), ss_hot
@@ -87,8 +87,8 @@ Source column says which, and names the model where a figure comes from it.
 | Model against transistors, 16 tracked samples (model) | ≤ 0.5 LSB | model and extracted core | 0.042 | 0.024 | 0.073 | 0.070 | 0.041 |
 | Stage 1 residue error, input-referred (residue) | ≤ 0.5 LSB | extracted core | 0.108 | 0.106 | 0.116 | 0.100 | 0.157 |
 | Stage 1 residue margin, project row (residue) | ≤ 0.2 LSB | extracted core | 0.108 | 0.106 | 0.116 | 0.100 | 0.157 |
-| Power at 4 MS/s (convert) | ≤ 1500 µW | extracted core | 544.5 | 548.0 | 370.3 | 579.4 | 904.1 |
-| Power at 0.5 MS/s (convert_slow) | ≤ 200 µW | extracted core | 72.3 | | | | |
+| Power at 4 MS/s (convert) | ≤ 1500 µW | extracted core | 545.3 | 546.9 | 370.3 | 580.6 | 902.3 |
+| Power at 0.5 MS/s (convert_slow) | ≤ 200 µW | extracted core | 72.4 | | | | |
 
 The 0.5 MS/s code error and power are held at tt alone, and the power at
 4 MS/s is specified at tt, so the other corners are shown for information.
@@ -102,10 +102,10 @@ gain are:
 
 | Figure (convert, fitted model) | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| Gain error (%) | +0.037 | +0.018 | +0.038 | +0.054 | -0.012 |
-| Offset at 0 V (LSB) | +0.055 | +0.049 | +0.060 | +0.064 | +0.055 |
-| INL after offset and gain (LSB) | 0.071 | 0.073 | 0.077 | 0.075 | 0.123 |
-| DNL after offset and gain (LSB) | 0.093 | 0.063 | 0.062 | 0.094 | 0.156 |
+| Gain error (%) | +0.035 | +0.016 | +0.041 | +0.052 | -0.012 |
+| Offset at 0 V (LSB) | +0.055 | +0.052 | +0.062 | +0.063 | +0.058 |
+| INL after offset and gain (LSB) | 0.086 | 0.077 | 0.084 | 0.075 | 0.134 |
+| DNL after offset and gain (LSB) | 0.094 | 0.062 | 0.062 | 0.094 | 0.188 |
 
 The model's parameters at each corner, as the model bench fitted them:
 
