@@ -49,20 +49,27 @@ test: $(COSIM) unit signoff
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
-# core layout from its Magic script, rebuilt every time; a script error leaves no GDS
+# core and pair layouts from one Magic script, rebuilt every time; a script error leaves no GDS
 MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
+LAYOUT_CELLS := core pair
 
 .PHONY: layout layout-png
 
 layout:
 	@mkdir -p build/layout
-	rm -f build/layout/core.gds
-	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/core.tcl < /dev/null
-	test -s build/layout/core.gds
+	rm -f $(LAYOUT_CELLS:%=build/layout/%.gds)
+	@for cell in $(LAYOUT_CELLS); do \
+	  echo "== layout $$cell"; \
+	  CELL=$$cell magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/amplifier_cell.tcl < /dev/null > build/layout/$$cell.log 2>&1; \
+	  tail -3 build/layout/$$cell.log; \
+	  test -s build/layout/$$cell.gds || { echo "no GDS for $$cell, see build/layout/$$cell.log"; exit 1; }; \
+	done
 
 layout-png: layout
-	$(PYTHON_EXE) scripts/layout_png.py build/layout/core.gds doc/core_layout.png 800
+	@for cell in $(LAYOUT_CELLS); do \
+	  $(PYTHON_EXE) scripts/layout_png.py build/layout/$$cell.gds doc/$${cell}_layout.png 800 || exit 1; \
+	done
 
 clean:
 	rm -rf build

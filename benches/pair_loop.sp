@@ -45,6 +45,13 @@ bsn qn 0 v=(v(vcm)+v(rn))/2
 lcm xamp.cmc cq 1e9
 bcm cq 0 v=v(ib2)+(v(rp)+v(rn))/2-v(vcm)
 xnet vcm vcm sp sn rp rn 0 0 0 0 vrefp vrefn vcm 0 vdd vdd 0 0 vdd vdd 0 0 vdd vdd 0 pair_stages
+
+* Wire loads estimated before the pair was drawn, which the schematic stage network no
+* longer carries; they will become the extracted pair's figures
+cwsp sp 0 8f
+cwsn sn 0 8f
+cwop rp 0 25f
+cwon rn 0 25f
 xload rp rn t3 t5 vrefp vrefn vcm 0 vdd vdd 0 0 vdd vdd 0 vdd 0 pair_load
 
 * Start the outputs at vcm, cmc near the bias gate and the bias in its working state

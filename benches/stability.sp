@@ -62,6 +62,10 @@ xbiasb slow ibb1 ibb2 ibb3 vdd 0 bias
 
 * Stages 1 and 2 are the drawn core, whose loop opens between the stage side (sump, sumn)
 * and the amplifier side (ampp, ampn) of its summing nodes.
+*
+* Stages 3 to 6 sit on the pair's schematic stage network, which carries no wiring since
+* the pair is drawn. Their summing nodes and outputs get the wire loads estimated before
+* it was drawn (cw*, 8 fF and 25 fF), which will become the extracted pair's figures.
 
 * stage 1
 xcore1 vcm vcm rp1 rn1 sp1 sn1 gp1 gn1 0 0 0 0 vrefp vrefn vcm iba1 0 vdd vdd 0 0 vdd vdd 0 0 vdd vdd 0 core
@@ -106,6 +110,10 @@ bsn3 qn3 0 v=(v(vcm)+v(rn3))/2
 lcm3 xamp3.cmc cq3 1e9
 bcm3 cq3 0 v=v(iba2)+(v(rp3)+v(rn3))/2-v(vcm)
 xnet3 vcm vcm sp3 sn3 rp3 rn3 0 0 0 0 vrefp vrefn vcm 0 vdd vdd 0 0 vdd vdd 0 0 vdd vdd 0 pair_stages
+cwsp3 sp3 0 8f
+cwsn3 sn3 0 8f
+cwop3 rp3 0 25f
+cwon3 rn3 0 25f
 xload3 rp3 rn3 t3 t5 vrefp vrefn vcm 0 vdd vdd 0 0 vdd vdd 0 vdd 0 mid_load
 
 * stage 4
@@ -123,6 +131,10 @@ bsn4 qn4 0 v=(v(vcm)+v(rn4))/2
 lcm4 xamp4.cmc cq4 1e9
 bcm4 cq4 0 v=v(ibb2)+(v(rp4)+v(rn4))/2-v(vcm)
 xnet4 vcm vcm sp4 sn4 rp4 rn4 0 0 0 0 vrefp vrefn vcm vdd 0 0 vdd vdd 0 0 vdd 0 vdd vdd 0 pair_stages
+cwsp4 sp4 0 8f
+cwsn4 sn4 0 8f
+cwop4 rp4 0 25f
+cwon4 rn4 0 25f
 xload4 rp4 rn4 t3 t5 vrefp vrefn vcm vdd 0 0 vdd vdd 0 0 vdd vdd 0 mid_load
 
 * stage 5
@@ -140,6 +152,10 @@ bsn5 qn5 0 v=(v(vcm)+v(rn5))/2
 lcm5 xamp5.cmc cq5 1e9
 bcm5 cq5 0 v=v(iba3)+(v(rp5)+v(rn5))/2-v(vcm)
 xnet5 vcm vcm sp5 sn5 rp5 rn5 0 0 0 0 vrefp vrefn vcm 0 vdd vdd 0 0 vdd vdd 0 0 vdd vdd 0 pair_stages
+cwsp5 sp5 0 8f
+cwsn5 sn5 0 8f
+cwop5 rp5 0 25f
+cwon5 rn5 0 25f
 xload5 rp5 rn5 t2 t3 t4 t5 t6 vdd 0 vdd 0 last_load
 
 * stage 6
@@ -157,6 +173,10 @@ bsn6 qn6 0 v=(v(vcm)+v(rn6))/2
 lcm6 xamp6.cmc cq6 1e9
 bcm6 cq6 0 v=v(ibb3)+(v(rp6)+v(rn6))/2-v(vcm)
 xnet6 vcm vcm sp6 sn6 rp6 rn6 0 0 0 0 vrefp vrefn vcm vdd 0 0 vdd vdd 0 0 vdd 0 vdd vdd 0 pair_stages
+cwsp6 sp6 0 8f
+cwsn6 sn6 0 8f
+cwop6 rp6 0 25f
+cwon6 rn6 0 25f
 xload6 rp6 rn6 t2 t3 t4 t5 t6 0 vdd vdd 0 last_load
 
 * The same configurations around the probed copy, with bias blocks of their own so the two
@@ -219,6 +239,10 @@ bcsn3 cqn3 0 v=(v(vcm)+v(crn3))/2
 lccm3 cm3 ccq3 1e9
 bccm3 ccq3 0 v=v(ibca2)+(v(crp3)+v(crn3))/2-v(vcm)
 xcnet3 vcm vcm csp3 csn3 crp3 crn3 0 0 0 0 vrefp vrefn vcm 0 vdd vdd 0 0 vdd vdd 0 0 vdd vdd 0 pair_stages
+ccwsp3 csp3 0 8f
+ccwsn3 csn3 0 8f
+ccwop3 crp3 0 25f
+ccwon3 crn3 0 25f
 xcload3 crp3 crn3 t3 t5 vrefp vrefn vcm 0 vdd vdd 0 0 vdd vdd 0 vdd 0 mid_load
 
 * stage 4, probed copy
@@ -234,6 +258,10 @@ bcsn4 cqn4 0 v=(v(vcm)+v(crn4))/2
 lccm4 cm4 ccq4 1e9
 bccm4 ccq4 0 v=v(ibcb2)+(v(crp4)+v(crn4))/2-v(vcm)
 xcnet4 vcm vcm csp4 csn4 crp4 crn4 0 0 0 0 vrefp vrefn vcm vdd 0 0 vdd vdd 0 0 vdd 0 vdd vdd 0 pair_stages
+ccwsp4 csp4 0 8f
+ccwsn4 csn4 0 8f
+ccwop4 crp4 0 25f
+ccwon4 crn4 0 25f
 xcload4 crp4 crn4 t3 t5 vrefp vrefn vcm vdd 0 0 vdd vdd 0 0 vdd vdd 0 mid_load
 
 * stage 5, probed copy
@@ -249,6 +277,10 @@ bcsn5 cqn5 0 v=(v(vcm)+v(crn5))/2
 lccm5 cm5 ccq5 1e9
 bccm5 ccq5 0 v=v(ibca3)+(v(crp5)+v(crn5))/2-v(vcm)
 xcnet5 vcm vcm csp5 csn5 crp5 crn5 0 0 0 0 vrefp vrefn vcm 0 vdd vdd 0 0 vdd vdd 0 0 vdd vdd 0 pair_stages
+ccwsp5 csp5 0 8f
+ccwsn5 csn5 0 8f
+ccwop5 crp5 0 25f
+ccwon5 crn5 0 25f
 xcload5 crp5 crn5 t2 t3 t4 t5 t6 vdd 0 vdd 0 last_load
 
 * stage 6, probed copy
@@ -264,6 +296,10 @@ bcsn6 cqn6 0 v=(v(vcm)+v(crn6))/2
 lccm6 cm6 ccq6 1e9
 bccm6 ccq6 0 v=v(ibcb3)+(v(crp6)+v(crn6))/2-v(vcm)
 xcnet6 vcm vcm csp6 csn6 crp6 crn6 0 0 0 0 vrefp vrefn vcm vdd 0 0 vdd vdd 0 0 vdd 0 vdd vdd 0 pair_stages
+ccwsp6 csp6 0 8f
+ccwsn6 csn6 0 8f
+ccwop6 crp6 0 25f
+ccwon6 crn6 0 25f
 xcload6 crp6 crn6 t2 t3 t4 t5 t6 0 vdd vdd 0 last_load
 
 * Start the outputs at vcm and cmc near the bias gate

@@ -8,8 +8,8 @@ xladder vrefp vrefn t2 t3 t4 t5 t6 vss ladder
 
 * amplifier 1 with stages 1 and 2, then the two pairs
 xcore vinp vinn res1p res1n sum1p sum1n sum1p sum1n hi1 lo1 hi2 lo2 vrefp vrefn vcm ib1 p1 p1b p2 p2b p1a p1ab p2a p2ab pg pgb vdd vss core
-xpair34 res1p res1n res2p res2n hi3 lo3 hi4 lo4 vrefp vrefn vcm ib2 p1 p1b p2 p2b p1a p1ab p2a p2ab pg pgb vdd vss pair
-xpair56 res2p res2n res3p res3n hi5 lo5 hi6 lo6 vrefp vrefn vcm ib3 p1 p1b p2 p2b p1a p1ab p2a p2ab pg pgb vdd vss pair
+xpair34 res1p res1n res2p res2n sum2p sum2n sum2p sum2n hi3 lo3 hi4 lo4 vrefp vrefn vcm ib2 p1 p1b p2 p2b p1a p1ab p2a p2ab pg pgb vdd vss pair
+xpair56 res2p res2n res3p res3n sum3p sum3n sum3p sum3n hi5 lo5 hi6 lo6 vrefp vrefn vcm ib3 p1 p1b p2 p2b p1a p1ab p2a p2ab pg pgb vdd vss pair
 
 * stage comparators at +Vref/4 (t5, t3) and -Vref/4 (t3, t5)
 xcomp1h vinp vinn t5 t3 p1ab hi1 nc1h b0 vdd vss comparator

@@ -95,10 +95,10 @@ bcmc cqc 0 v=max(v(ibb3), 0.3)
 rrefpd vrefp_src vrefpd 50
 rrefnd vrefn_src vrefnd 50
 rcmd vcm_src vcmd 50
-xpaird vcm_src vcm_src outpd outnd 0 0 0 0 vrefpd vrefnd vcmd iba2
+xpaird vcm_src vcm_src outpd outnd sumpd sumnd sumpd sumnd 0 0 0 0 vrefpd vrefnd vcmd iba2
 + vdd 0 0 vdd vdd 0 0 vdd 0 vdd vdd 0 pair
-lsumpd xpaird.sump sqpd 1e9
-lsumnd xpaird.sumn sqnd 1e9
+lsumpd sumpd sqpd 1e9
+lsumnd sumnd sqnd 1e9
 bsumpd sqpd 0 v=(v(vcmd)+v(outpd))/2
 bsumnd sqnd 0 v=(v(vcmd)+v(outnd))/2
 lcmd xpaird.xamp.cmc cqd 1e9
@@ -108,10 +108,10 @@ bcmd cqd 0 v=max(v(iba2)+(v(outpd)+v(outnd))/2-v(vcmd), 0.3)
 rrefpe vrefp_src vrefpe 50
 rrefne vrefn_src vrefne 50
 rcme vcm_src vcme 50
-xpaire vcm_src vcm_src outpe outne 0 0 0 0 vrefpe vrefne vcme ibb2
+xpaire vcm_src vcm_src outpe outne sumpe sumne sumpe sumne 0 0 0 0 vrefpe vrefne vcme ibb2
 + 0 vdd vdd 0 0 vdd vdd 0 0 vdd vdd 0 pair
-lsumpe xpaire.sump sqpe 1e9
-lsumne xpaire.sumn sqne 1e9
+lsumpe sumpe sqpe 1e9
+lsumne sumne sqne 1e9
 bsumpe sqpe 0 v=(v(vcme)+v(outpe))/2
 bsumne sqne 0 v=(v(vcme)+v(outne))/2
 lcme xpaire.xamp.cmc cqe 1e9

@@ -1,4 +1,17 @@
-# Core layout: amplifier 1 with stages 1 and 2
+# Shared-amplifier cells: core and pair
+
+# Cells, chosen by the environment variable CELL: the MIM units of each of stage 1's
+# capacitors, and the port names of nets that the cell calls otherwise than the core.
+# Stage 1 is the odd stage, which samples in p1; stage 2 is always one unit.
+set cells {
+    core {units 2 names {}}
+    pair {units 1 names {vinp inp vinn inn hi1 hia lo1 loa hi2 hib lo2 lob}}
+}
+set cell $env(CELL)
+if {![dict exists $cells $cell]} {error "no cell $cell"}
+set units [dict get $cells $cell units]
+set names [dict get $cells $cell names]
+set loop [expr {$units + 1}]
 
 # Devices stand in rows, each net has one horizontal metal1 track in the bus beside a
 # row, terminals reach their tracks by vertical metal2 stubs, and metal2 trunks at the
@@ -77,6 +90,11 @@ proc tgate {a b en enb m} {
 
 proc tgates {list} {
     return [lmap spec $list {tgate {*}$spec}]
+}
+
+# Tgate of m units whose last strip is net last, to face the next column's first strip
+proc ending {last other en enb m} {
+    return [expr {$m % 2 ? [list $other $last $en $enb $m] : [list $last $other $en $enb $m]}]
 }
 
 # Width of a device's cell box (a p device's includes its n-well)
@@ -178,12 +196,12 @@ proc plan_caps {units} {
 # Rows, top to bottom
 set rows {}
 
-# Reference selection, two for stage 1 above the capacitors and one for stage 2 under
+# Reference selection, one a unit: stage 1's above the capacitors and stage 2's under
 # them, so that neither stage's bottom-plate trunks cross the other stage's top-plate
-# tracks. Stage 1's second one is drawn mirrored, so that its row is its own mirror
-# image. In the shared strip bus a p strip over an n strip of another net must have its
-# track above, so the decode columns pair vdd and p-only nets over nets shared with the
-# n row.
+# tracks. A single one stands on the axis, and a second one is drawn mirrored, so that
+# the row is its own mirror image. In the shared strip bus a p strip over an n strip
+# of another net must have its track above, so the decode columns pair vdd and p-only
+# nets over nets shared with the n row.
 proc dacsel {tag botp botn hi lo pa pab} {
     foreach net {hib lob mid midb zx dacp dacn} {set $net $tag$net}
     set left [tgates [list \
@@ -200,26 +218,39 @@ proc dacsel {tag botp botn hi lo pa pab} {
         [list [list pr 1.3 0.15 $lo "vdd $lob"] [list nr 0.65 0.15 $lo "vss $lob"]]]
     return [concat $left $decode $right]
 }
-lappend rows [list pair [concat [dacsel da_ csp1 csn1 hi1 lo1 p2 p2b] \
-    [mirror_columns [dacsel db_ csp1 csn1 hi1 lo1 p2 p2b]]]]
+set row [dacsel da_ csp1 csn1 hi1 lo1 p2 p2b]
+if {$units == 2} {
+    set row [concat $row [mirror_columns [dacsel db_ csp1 csn1 hi1 lo1 p2 p2b]]]
+}
+lappend rows [list pair $row]
 
-# Stage capacitors: stage 1 cross-coupled per side, stage 2 mirrored, dummy ring. The
-# third item orders each bus. Stage 1's top-plate track lies between its Cs and Cf
-# tracks, which swap sides from row to row, so the wiring adds the same to both.
-# Stage 2 has one row, so a shield keeps its top-plate track apart, and each side's
-# two units are drawn as mirror images with their bottom-plate leads facing.
+# Stage capacitors in a dummy ring. The third item orders each bus. Two units a
+# capacitor stand cross-coupled per side in two rows, and the top-plate track lies
+# between the Cs and Cf tracks, which swap sides from row to row, so the wiring adds
+# the same to both. A stage of one unit has one row, so a shield keeps its top-plate
+# track apart, and each side's two units are drawn as mirror images with their
+# bottom-plate leads facing.
 set dl {vss vss 6.77 0}
 set dr {vss vss 6.77 1}
 set dummies [list $dl $dl $dl $dr $dr $dr]
+proc single {stage} {
+    global dl dr
+    foreach net {topp topn csp csn cfp cfn} {set $net $net$stage}
+    return [list caps [list $dl [list $topp $csp 6.77 0] [list $topp $cfp 6.77 1] \
+        [list $topn $cfn 6.77 0] [list $topn $csn 6.77 1] $dr] [list $topp vss $csp $cfp]]
+}
 lappend rows [list caps $dummies vss]
-lappend rows [list caps [list $dl {topp1 csp1 6.77 0} {topp1 cfp1 6.77 0} \
-    {topn1 cfn1 6.77 1} {topn1 csn1 6.77 1} $dr] {csp1 topp1 cfp1 vss}]
-lappend rows [list caps [list $dl {topp1 cfp1 6.77 0} {topp1 csp1 6.77 0} \
-    {topn1 csn1 6.77 1} {topn1 cfn1 6.77 1} $dr] {cfp1 topp1 csp1 vss}]
+if {$units == 2} {
+    lappend rows [list caps [list $dl {topp1 csp1 6.77 0} {topp1 cfp1 6.77 0} \
+        {topn1 cfn1 6.77 1} {topn1 csn1 6.77 1} $dr] {csp1 topp1 cfp1 vss}]
+    lappend rows [list caps [list $dl {topp1 cfp1 6.77 0} {topp1 csp1 6.77 0} \
+        {topn1 csn1 6.77 1} {topn1 cfn1 6.77 1} $dr] {cfp1 topp1 csp1 vss}]
+} else {
+    lappend rows [single 1]
+}
 # a row of grounded dummies keeps stage 1's top plates away from stage 2's plates
 lappend rows [list caps $dummies vss]
-lappend rows [list caps [list $dl {topp2 csp2 6.77 0} {topp2 cfp2 6.77 1} \
-    {topn2 cfn2 6.77 0} {topn2 csn2 6.77 1} $dr] {topp2 vss csp2 cfp2}]
+lappend rows [single 2]
 lappend rows [list caps $dummies vss]
 
 lappend rows [list pair [dacsel dc_ csp2 csn2 hi2 lo2 p1 p1b]]
@@ -228,11 +259,12 @@ lappend rows [list pair [dacsel dc_ csp2 csn2 hi2 lo2 p1 p1b]]
 # that holds nothing but the top plates, the summing nodes and vcm behind grounded
 # shields. Each in-loop switch has an always-off dummy of its size beside it from the
 # same top plate to the other summing node, drawn the same way, so that its drain,
-# source and stub coupling reaches both summing nodes equally.
-set left [tgates {
+# source and stub coupling reaches both summing nodes equally. Stage 1's in-loop
+# switches are one unit more than its capacitor units.
+set left [tgates [concat {
     {vcm topp2 p2a p2ab 1} {topp2 sumn vss vdd 2} {topp2 sump p1 p1b 2}
-    {vcm topp1 p1a p1ab 2} {sumn topp1 vss vdd 3} {topp1 sump p2 p2b 3}
-}]
+} [list [list vcm topp1 p1a p1ab $units] [ending topp1 sumn vss vdd $loop] \
+    [list topp1 sump p2 p2b $loop]]]]
 lappend rows [list pair [concat $left [tgates {{sump sumn pg pgb 1}}] [mirror_columns $left]] \
     {vcm vss topp2 vss sump vss topp1 vss sumn vss}]
 
@@ -241,11 +273,10 @@ lappend rows [list pair [concat $left [tgates {{sump sumn pg pgb 1}}] [mirror_co
 # crossing on one side then meets the same crossing with the other side's twin, and the
 # two cancel in the differential charge. Each output track has a shield on its outer
 # side and an empty track on its inner side, so outp and outn meet the same neighbours.
-set left [tgates {
+set left [tgates [concat {
     {csp2 outp p2 p2b 1} {outp cfp2 p2 p2b 1} {cfp2 outp p1 p1b 2}
-    {cfp1 outp p2 p2b 3} {outp outn pg pgb 1}
-    {vinp cfp1 p1 p1b 2} {vinp csp1 p1 p1b 2}
-}]
+} [list [list cfp1 outp p2 p2b $loop] {outp outn pg pgb 1} \
+    [ending vinp cfp1 p1 p1b $units] [list vinp csp1 p1 p1b $units]]]]
 set order {
     csp2 cfp2 vss outp - outn vss csp1 cfp1 vss vinp
 }
@@ -618,7 +649,7 @@ proc place_caps {places bottom} {
     }
 }
 
-load core -silent
+load $cell -silent
 
 set cursor 0
 foreach row $rows plan $plans {
@@ -727,26 +758,27 @@ dict for {net ys} $ends {
     rect m2 [expr {$x - 0.16}] [expr {[tcl::mathfunc::min {*}$ys] - 0.16}] [expr {$x + 0.16}] [expr {[tcl::mathfunc::max {*}$ys] + 0.16}]
 }
 
-# Port labels on each port's trunk, or on its track
+# Port labels, in the cell's names, on each port's trunk or on its track
 set index 0
 foreach net $ports {
     incr index
+    set text [expr {[dict exists $names $net] ? [dict get $names $net] : $net}]
     if {[dict exists $ends $net]} {
         set x [dict get $trunk $net]
         set y [tcl::mathfunc::max {*}[dict get $ends $net]]
         box values [u [expr {$x - 0.13}]] [u [expr {$y - 0.13}]] [u [expr {$x + 0.13}]] [u [expr {$y + 0.13}]]
-        label $net c metal2
+        label $text c metal2
     } else {
         foreach segment $segments {
             lassign $segment name y x0
             if {$name eq $net} break
         }
         box values [u $x0] [u [expr {$y - 0.13}]] [u [expr {$x0 + 0.26}]] [u [expr {$y + 0.13}]]
-        label $net c metal1
+        label $text c metal1
     }
     port make $index
 }
 
 select top cell
-gds write build/layout/core.gds
+gds write build/layout/$cell.gds
 quit -noprompt
