@@ -227,18 +227,12 @@ lappend rows [list pair $row]
 # Stage capacitors in a dummy ring. The third item orders each bus. Two units a
 # capacitor stand cross-coupled per side in two rows, and the top-plate track lies
 # between the Cs and Cf tracks, which swap sides from row to row, so the wiring adds
-# the same to both. A stage of one unit has one row, so a shield keeps its top-plate
-# track apart, and each side's two units are drawn as mirror images with their
-# bottom-plate leads facing.
+# the same to both. Stage 2 has one row, so a shield keeps its top-plate track apart,
+# and each side's two units are drawn as mirror images with their bottom-plate leads
+# facing.
 set dl {vss vss 6.77 0}
 set dr {vss vss 6.77 1}
 set dummies [list $dl $dl $dl $dr $dr $dr]
-proc single {stage} {
-    global dl dr
-    foreach net {topp topn csp csn cfp cfn} {set $net $net$stage}
-    return [list caps [list $dl [list $topp $csp 6.77 0] [list $topp $cfp 6.77 1] \
-        [list $topn $cfn 6.77 0] [list $topn $csn 6.77 1] $dr] [list $topp vss $csp $cfp]]
-}
 lappend rows [list caps $dummies vss]
 if {$units == 2} {
     lappend rows [list caps [list $dl {topp1 csp1 6.77 0} {topp1 cfp1 6.77 0} \
@@ -246,11 +240,18 @@ if {$units == 2} {
     lappend rows [list caps [list $dl {topp1 cfp1 6.77 0} {topp1 csp1 6.77 0} \
         {topn1 csn1 6.77 1} {topn1 cfn1 6.77 1} $dr] {cfp1 topp1 csp1 vss}]
 } else {
-    lappend rows [single 1]
+    # A one-unit stage 1 takes its Cs trunk down from the reference selection across
+    # this bus, which stage 2's order would leave on Cs alone. Its top-plate track lies
+    # between the Cf and Cs tracks instead, with the Cs units inside, which left 0.01 fF
+    # between the wiring of Cs and Cf on the extraction, against 0.26 fF in stage 2's
+    # order. The shield on the far side faces the dummy row.
+    lappend rows [list caps [list $dl {topp1 cfp1 6.77 0} {topp1 csp1 6.77 1} \
+        {topn1 csn1 6.77 0} {topn1 cfn1 6.77 1} $dr] {cfp1 topp1 csp1 vss}]
 }
 # a row of grounded dummies keeps stage 1's top plates away from stage 2's plates
 lappend rows [list caps $dummies vss]
-lappend rows [single 2]
+lappend rows [list caps [list $dl {topp2 csp2 6.77 0} {topp2 cfp2 6.77 1} \
+    {topn2 cfn2 6.77 0} {topn2 csn2 6.77 1} $dr] {topp2 vss csp2 cfp2}]
 lappend rows [list caps $dummies vss]
 
 lappend rows [list pair [dacsel dc_ csp2 csn2 hi2 lo2 p1 p1b]]
@@ -591,12 +592,14 @@ proc tap {kind x0 x1 y} {
 
 # Magic names a generated cell by a hash of its parameters and draws into a cell of
 # that name if one exists, and two different devices here hashed alike. Rename every
-# generated cell after its instance, so that the next device always gets a new cell.
+# generated cell after the cell and its instance, so that the next device always gets
+# a new cell, and the core's and the pair's GDS share no cell name.
 proc generate {name device args} {
+    global cell
     magic::gencell sky130::$device $name {*}$args
     set def [instance list celldef $name]
     if {[regexp {_m[0-9]+$} $def]} {error "$name was drawn into $def"}
-    cellname rename $def ${def}_$name
+    cellname rename $def ${def}_${cell}_$name
 }
 
 # Diffusion edge at y: the top edge in p rows (gates above), the bottom in n rows
