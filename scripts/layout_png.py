@@ -1,4 +1,4 @@
-"""Render the core layout to a PNG with the kit's layer colours."""
+"""Render a drawn cell's layout to a PNG with the kit's layer colours."""
 
 import os
 import struct

@@ -52,9 +52,9 @@ reset left more of the previous residue, 0.326 LSB at tt).
 Fix
 ---
 
-``layout/core.tcl`` now draws the summing-side switches (top plates to vcm,
-the in-loop switches and the summing-node gap reset) in a row of their own
-under the capacitors, with a bus that holds only the top plates, the summing
+The core's layout script (now ``layout/amplifier_cell.tcl``) draws the
+summing-side switches (top plates to vcm, the in-loop switches and the
+summing-node gap reset) in a row of their own under the capacitors, with a bus that holds only the top plates, the summing
 nodes and vcm behind grounded shields. Beside each in-loop switch stands an
 always-off dummy of the same size from the same top plate to the other
 summing node (``xdap``, ``xdan`` in the MDACs), drawn with the same strip

@@ -92,14 +92,23 @@ either. Cutting CI's time is the next step (design review R3 and R22).
 
 The core (amplifier 1 with its gap-reset switches and CMFB, and the switches,
 capacitors and reference selection of stages 1 and 2) is drawn by
-`layout/core.tcl` in Magic and covers 21815 um^2 (93.08 um by 234.37 um, the
+`layout/amplifier_cell.tcl` in Magic and covers 21815 um^2 (93.08 um by 234.37 um, the
 bounding box of the GDS that the clean-clone run of commit f238025 built).
 Each stage's Cs and Cf units stand in a common-centroid array with a ring of
 dummies, the input pair is interdigitated (ABBA), and the loads, the second
 stage and every bus are mirrored about the differential axis. The
 summing-side switches stand in a row of their own, each in-loop switch with
-an always-off dummy to the other summing node. `make layout` builds
-`build/layout/core.gds`, and `make layout-png` redraws the picture.
+an always-off dummy to the other summing node.
+
+![Pair layout](doc/pair_layout.png)
+
+The same script draws the pair (amplifiers 2 and 3 with their two one-unit
+stages) when the environment variable `CELL` is `pair`. The pair differs from
+the core only in its odd stage, which has one capacitor row, one reference
+selection and switches sized for 100 fF, and it covers 19427 um^2 (90.68 um by
+214.24 um, signoff's pair.area_um2 from `signoff run signoff/pair.toml --only
+drc,lvs,pex`). `make layout` builds `build/layout/core.gds` and
+`build/layout/pair.gds`, and `make layout-png` redraws both pictures.
 
 ## Circuits
 
@@ -160,8 +169,8 @@ corners and holds each figure to its limit.
 | Command | What it does |
 |---|---|
 | `make` | converts the 32 DC levels at typical and prints each level, its code and its error |
-| `make test` | builds the logic for the co-simulation and the core's layout, runs the project's own tests, runs `signoff run` on each configuration in `signoff/` (four simulations at a time, or one a core on a machine with fewer than four, `JOBS=N` to change it), and prints `signoff/pending` |
-| `make layout` | builds the core's GDS from its Magic script |
+| `make test` | builds the logic for the co-simulation and the core's and pair's layouts, runs the project's own tests, runs `signoff run` on each configuration in `signoff/` (four simulations at a time, or one a core on a machine with fewer than four, `JOBS=N` to change it), and prints `signoff/pending` |
+| `make layout` | builds the core's and the pair's GDS from their Magic script |
 | `make model` | runs the model bench at typical: block characterisation, SNDR and DNL |
 | `make logic` | runs the logic's self-checking testbench and reset test |
 | `make flow` | takes the logic through the OpenROAD flow and prints its slacks and violations |

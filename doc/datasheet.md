@@ -321,7 +321,7 @@ transistor runs simulate the extracted core.
 The core (amplifier 1 with its gap-reset switches and CMFB, and the
 switches, capacitors and reference selection of stages 1 and 2) covers
 21815 µm² (93.08 µm by 234.37 µm, the bounding box of the GDS that
-`layout/core.tcl` builds, and signoff's figure core.area_um2 in the
+`layout/amplifier_cell.tcl` builds, and signoff's figure core.area_um2 in the
 clean-clone run named under Results). From the top: stage 1's reference
 selection, the capacitor arrays of stage 1 (two rows) and stage 2 (one
 row) in a ring of grounded dummies with a dummy row between the stages,
