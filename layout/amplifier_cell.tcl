@@ -11,6 +11,8 @@ set cell $env(CELL)
 if {![dict exists $cells $cell]} {error "no cell $cell"}
 set units [dict get $cells $cell units]
 set names [dict get $cells $cell names]
+
+# stage 1's in-loop and feedback switches, one unit more than its capacitors
 set loop [expr {$units + 1}]
 
 # Devices stand in rows, each net has one horizontal metal1 track in the bus beside a
@@ -260,8 +262,7 @@ lappend rows [list pair [dacsel dc_ csp2 csn2 hi2 lo2 p1 p1b]]
 # that holds nothing but the top plates, the summing nodes and vcm behind grounded
 # shields. Each in-loop switch has an always-off dummy of its size beside it from the
 # same top plate to the other summing node, drawn the same way, so that its drain,
-# source and stub coupling reaches both summing nodes equally. Stage 1's in-loop
-# switches are one unit more than its capacitor units.
+# source and stub coupling reaches both summing nodes equally.
 set left [tgates [concat {
     {vcm topp2 p2a p2ab 1} {topp2 sumn vss vdd 2} {topp2 sump p1 p1b 2}
 } [list [list vcm topp1 p1a p1ab $units] [ending topp1 sumn vss vdd $loop] \
