@@ -13,6 +13,7 @@ vsel sel 0 0
 bfirst first 0 v=v(vdd)*(1-v(sel))
 bsecond second 0 v=v(vdd)*v(sel)
 
+.include netlist/tgate.spice
 .include netlist/bias.spice
 
 xbias slow ib1 ib2 ib3 vdd 0 bias
