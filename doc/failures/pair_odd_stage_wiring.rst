@@ -42,3 +42,25 @@ of their own capacitors' wiring on each side. The largest differences
 between the two sides' couplings on the summing side (``ampp`` and ``ampn``
 to ``vss``, ``ampn`` to ``d1a`` and ``d1b``, each top plate to the other
 stage's top plates) are the core's, within 0.01 fF.
+
+The ratio errors below come from ``signoff sim
+signoff/pair.toml pair_cap_match --corner C`` on the extracted pair at
+commit 5c88ee5, the first column with the odd stage put back in stage 2's
+order and unit places for that run. The ss_cold run of the first layout
+was not made.
+
+=====================================  ==============  ==============
+Figure                                 First drawn     Drawn now
+=====================================  ==============  ==============
+Odd stage ratio error, tt (%)          +0.225          -0.017
+Odd stage ratio error, ss_cold (%)                     -0.015
+Even stage ratio error, tt (%)         +0.236          +0.236
+Even stage ratio error, ss_cold (%)                    +0.208
+=====================================  ==============  ==============
+
+The even stage gives the same +0.236 % at tt as the core's stage 2 on
+``signoff sim signoff/teapipe.toml cap_match --corner tt --samples 0`` at
+the same commit, against the +0.039 % that ``core_capacitor_wiring.rst``
+records. Drawn in the odd stage's order, with its Cs units inside, the even
+stage gave +0.023 % at tt. It is left in stage 2's order so that the core
+and the pair keep one stage 2, and the core stays as it was verified.

@@ -162,6 +162,19 @@ deviation of stage 1's Cs/Cf over 30 mismatch samples at tt, extracted core);
 signoff notes that this bench's operating point converged only through
 ngspice's transient fallback.
 
+The pair's own configuration (`signoff/pair.toml`) holds its DRC, its LVS
+and two rows on the extracted pair alone, which are not yet part of the
+converter's benches. The figures below come from `signoff sim
+signoff/pair.toml pair_drawn_loop --corner C` at commit 5c88ee5; the other
+corners were not run.
+
+| Row | Limit | tt | ss_cold |
+|---|---|---|---|
+| Amplifier 2 stage 3 phase margin, 4 MS/s (pair_drawn_loop) | ≥ 60° | 76.7 | 86.3 |
+| Amplifier 2 stage 3 phase margin, 0.5 MS/s (pair_drawn_loop) | ≥ 60° | 82.3 | 91.5 |
+| Amplifier 2 stage 3 loop gain at 1 kHz, 4 MS/s (pair_drawn_loop) | ≥ 36 dB | 56.7 | 57.0 |
+| Amplifier 2 stage 3 loop gain at 1 kHz, 0.5 MS/s (pair_drawn_loop) | ≥ 36 dB | 54.0 | 53.4 |
+
 ### Logic
 
 | Row | Limit | Figure |
