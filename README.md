@@ -105,10 +105,10 @@ an always-off dummy to the other summing node.
 The same script draws the pair (amplifiers 2 and 3 with their two one-unit
 stages) when the environment variable `CELL` is `pair`. The pair differs from
 the core only in its odd stage, which has one capacitor row, one reference
-selection and switches sized for 100 fF, and it covers 19427 um^2 (90.68 um by
+selection and switches sized for 100 fF. It covers 19427 um^2 (90.68 um by
 214.24 um, signoff's pair.area_um2 from `signoff run signoff/pair.toml --only
-drc,lvs,pex`). `make layout` builds `build/layout/core.gds` and
-`build/layout/pair.gds`, and `make layout-png` redraws both pictures.
+drc,lvs,pex` at commit 5c88ee5). `make layout` builds `build/layout/core.gds`
+and `build/layout/pair.gds`, and `make layout-png` redraws both pictures.
 
 ## Circuits
 
