@@ -162,6 +162,19 @@ deviation of stage 1's Cs/Cf over 30 mismatch samples at tt, extracted core);
 signoff notes that this bench's operating point converged only through
 ngspice's transient fallback.
 
+The pair's own configuration (`signoff/pair.toml`) holds its DRC, its LVS
+and two rows on the extracted pair alone, which are not yet part of the
+converter's benches. The figures below come from `signoff sim
+signoff/pair.toml pair_drawn_loop --corner C` at commit 5c88ee5; the other
+corners were not run.
+
+| Row | Limit | tt | ss_cold |
+|---|---|---|---|
+| Amplifier 2 stage 3 phase margin, 4 MS/s (pair_drawn_loop) | ≥ 60° | 76.7 | 86.3 |
+| Amplifier 2 stage 3 phase margin, 0.5 MS/s (pair_drawn_loop) | ≥ 60° | 82.3 | 91.5 |
+| Amplifier 2 stage 3 loop gain at 1 kHz, 4 MS/s (pair_drawn_loop) | ≥ 36 dB | 56.7 | 57.0 |
+| Amplifier 2 stage 3 loop gain at 1 kHz, 0.5 MS/s (pair_drawn_loop) | ≥ 36 dB | 54.0 | 53.4 |
+
 ### Logic
 
 | Row | Limit | Figure |
@@ -321,7 +334,7 @@ transistor runs simulate the extracted core.
 The core (amplifier 1 with its gap-reset switches and CMFB, and the
 switches, capacitors and reference selection of stages 1 and 2) covers
 21815 µm² (93.08 µm by 234.37 µm, the bounding box of the GDS that
-`layout/core.tcl` builds, and signoff's figure core.area_um2 in the
+`layout/amplifier_cell.tcl` builds, and signoff's figure core.area_um2 in the
 clean-clone run named under Results). From the top: stage 1's reference
 selection, the capacitor arrays of stage 1 (two rows) and stage 2 (one
 row) in a ring of grounded dummies with a dummy row between the stages,
