@@ -49,7 +49,8 @@ test: $(COSIM) unit signoff
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
-# core layout from its Magic script, rebuilt every time; a script error leaves no GDS
+# core and comparator layouts from their Magic scripts, rebuilt every time; a script error
+# leaves no GDS
 MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
 
@@ -57,12 +58,15 @@ PYTHON_EXE ?= python3
 
 layout:
 	@mkdir -p build/layout
-	rm -f build/layout/core.gds
+	rm -f build/layout/core.gds build/layout/comparator.gds
 	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/core.tcl < /dev/null
 	test -s build/layout/core.gds
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/comparator.tcl < /dev/null
+	test -s build/layout/comparator.gds
 
 layout-png: layout
 	$(PYTHON_EXE) scripts/layout_png.py build/layout/core.gds doc/core_layout.png 800
+	$(PYTHON_EXE) scripts/layout_png.py build/layout/comparator.gds doc/comparator_layout.png 600
 
 clean:
 	rm -rf build

@@ -149,7 +149,7 @@ set order [dict create \
     B1 {vdd strobe clkd bit/bitb setn/clrn hi/lo xa/xb oa/ob taili/tailr sa/sb vss} \
     B2 {clk clkd bit bitb setn/clrn hi/lo oa ob strobe taili tailr xa/xb inp/inn refn/refp vss} \
     B3 {xa/xb vss inp inn refn refp} \
-    B4 {xa xb}]
+    B4 {vss xa xb}]
 
 proc column_width {column} {
     set width 0
@@ -206,7 +206,7 @@ foreach {net gap buses} {
 set x [dict get $outer xhip]
 lappend trunks [list xa $x m3 {B2 B3 B4}] [list xb [expr {-$x}] m3 {B2 B3 B4}]
 set x [dict get $outer xspa2]
-lappend trunks [list vdd $x m3 {B0band B1}] [list vss $x m3 {B1 B2band B2 B3 B4band}]
+lappend trunks [list vdd $x m3 {B0band B1}] [list vss $x m3 {B1 B2band B2 B3 B4 B4band}]
 lappend trunks [list strobe 0 m3 {B0 B1 B2}]
 lappend trunks [list clkd [dict get $outer xdrp] m3 {B0 B1 B2}]
 set xclk [expr {$xmax + 0.3}]
@@ -304,7 +304,17 @@ proc span {bus net} {
         foreach x [dict get $points $bus,$other] {lappend xs [expr {-$x}]}
     }
     if {$xs eq ""} {return {}}
-    return [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
+
+    # run the supplies and strobe as far right as left, so that each twin's track has the same
+    # neighbours as its own
+    set x0 [tcl::mathfunc::min {*}$xs]
+    set x1 [tcl::mathfunc::max {*}$xs]
+    if {$net in {vdd vss strobe}} {
+        global half_left
+        set reach [expr {min(max(-$x0, $x1), $half_left - 0.2)}]
+        return [list [expr {min($x0, -$reach)}] [expr {max($x1, $reach)}]]
+    }
+    return [list $x0 $x1]
 }
 
 # Tracks, each twin's the mirror image of the other's
@@ -384,7 +394,7 @@ via2 vss $xfinger $yband
 set index 0
 foreach net {inp inn refp refn clk hi lo bit vdd vss} {
     incr index
-    if {$net in {vdd vss}} {
+    if {$net in {vdd vss strobe}} {
         set x [expr {$xmin + 0.3}]
         set y [dict get $track_y [expr {$net eq "vdd" ? "B0band" : "B4band"}],$net]
         set layer metal1
