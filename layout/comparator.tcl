@@ -145,9 +145,9 @@ set quad2 [list [list xdum3 {*}$dummy] {xq2 n 2 1 {inn refp refn inp} {taili xb 
 # Tracks of each bus from top to bottom; a/b is one track with a on the left half and
 # its twin on the right
 set order [dict create \
-    B0 {clk clkd bit bitb oa ob hi/lo setn/clrn strobe} \
+    B0 {clk clkd hi/lo bit oa ob bitb setn/clrn strobe} \
     B1 {vdd strobe clkd bit/bitb setn/clrn hi/lo xa/xb oa/ob taili/tailr sa/sb vss} \
-    B2 {clk clkd bit bitb setn/clrn hi/lo oa ob strobe taili tailr xa/xb inp/inn refn/refp vss} \
+    B2 {taili tailr xa/xb inp/inn refn/refp vss} \
     B3 {xa/xb vss inp inn refn refp} \
     B4 {vss xa xb}]
 
@@ -193,10 +193,10 @@ set xmax [expr {$x - 0.4}]
 # their two rows' gates with metal2 just outside the dummies.
 set trunks {}
 foreach {net gap buses} {
-    oa xpxa {B0 B1 B2}
-    hi xhip {B0 B1 B2}
-    setn xsetp {B0 B1 B2}
-    bit xspa1 {B0 B1 B2}
+    oa xpxa {B0 B1}
+    hi xhip {B0 B1}
+    setn xsetp {B0 B1}
+    bit xspa1 {B0 B1}
     taili xpoa {B1 B2}
     xa xpa {B1 B2}
 } {
@@ -207,10 +207,8 @@ set x [dict get $outer xhip]
 lappend trunks [list xa $x m3 {B2 B3 B4}] [list xb [expr {-$x}] m3 {B2 B3 B4}]
 set x [dict get $outer xspa2]
 lappend trunks [list vdd $x m3 {B0band B1}] [list vss $x m3 {B1 B2band B2 B3 B4 B4band}]
-lappend trunks [list strobe 0 m3 {B0 B1 B2}]
-lappend trunks [list clkd [dict get $outer xdrp] m3 {B0 B1 B2}]
-set xclk [expr {$xmax + 0.3}]
-lappend trunks [list clk $xclk m3 {B0 B2}]
+lappend trunks [list strobe 0 m3 {B0 B1}]
+lappend trunks [list clkd [dict get $outer xdrp] m3 {B0 B1}]
 foreach net {inp refn} x {5.1 5.55} {
     lappend trunks [list $net -$x m2 {B2 B3}] [list [twin_of $net] $x m2 {B2 B3}]
 }
@@ -264,8 +262,11 @@ set ybottom [expr {$last - $pitch}]
 
 load comparator -silent
 
-# Devices, with each terminal's bus
+# Devices, with each terminal's bus. Every n gate in the columns has the gate net of
+# the p device above it, so the two are joined by a metal3 jumper over the rows.
 set stubs {}
+set jumpers {}
+set jumped [lmap device $nrow {lindex $device 0}]
 foreach row [list \
     [list $prow $xs $yp top B0 B1] \
     [list $nrow $xs $yn bottom B1 B2] \
@@ -278,6 +279,10 @@ foreach row [list \
     }
     foreach terminal $terminals {
         lassign $terminal net x yvia side name
+        if {$name in $jumped && $side eq "bottom"} {
+            lappend jumpers [list $net $x $yvia]
+            continue
+        }
         set bus [expr {$side eq "top" ? $above : $below}]
         if {$net in {taili tailr} && [string match xq* $name]} {set bus B2}
         if {$net eq "vss" && $bus eq "B4"} {set bus B4band}
@@ -342,6 +347,21 @@ foreach stub $stubs {
     via1 $net $x $to
 }
 
+# Jumpers from each n gate up to the p gate on the same centre
+foreach jumper $jumpers {
+    lassign $jumper net x y
+    set found ""
+    foreach stub $stubs {
+        if {[lindex $stub 3] eq "B0" && abs([lindex $stub 1] - $x) < 0.01} {set found $stub}
+    }
+    if {[lindex $found 0] ne $net} {error "no p gate of $net over the n gate at $x"}
+    set ytop [lindex $found 2]
+    via1 $net $x $y
+    via2 $net $x $y
+    via2 $net $x $ytop
+    wire m3 $net [expr {$x - 0.17}] [expr {$y - 0.17}] [expr {$x + 0.17}] [expr {$ytop + 0.17}]
+}
+
 # Trunks
 set trunk_end [dict create]
 foreach trunk $trunks {
@@ -383,7 +403,7 @@ rect m4 [expr {$xplate - 0.25}] [expr {$ycap_top - 0.6}] [expr {$xplate + 0.25}]
 rect m4 [expr {$xplate - 0.25}] [expr {$yisland - 0.25}] [expr {$xclkd + 0.25}] [expr {$yisland + 0.25}]
 rect via3 [expr {$xclkd - 0.16}] [expr {$yisland - 0.16}] [expr {$xclkd + 0.16}] [expr {$yisland + 0.16}]
 wire m3 clkd [expr {$xclkd - 0.25}] [expr {$yisland - 0.25}] [expr {$xclkd + 0.25}] [expr {$yisland + 0.25}]
-wire m3 clkd [expr {$xclkd - 0.17}] $yisland [expr {$xclkd + 0.17}] [dict get $track_y B2,clkd]
+wire m3 clkd [expr {$xclkd - 0.17}] $yisland [expr {$xclkd + 0.17}] [dict get $track_y B1,clkd]
 set xfinger [expr {$xcap + 4.6}]
 set yband [dict get $track_y B4band,vss]
 rect m3 [expr {$xfinger - 0.17}] [expr {$yband - 0.17}] [expr {$xfinger + 0.17}] [expr {$ycap + 0.1}]
@@ -397,6 +417,10 @@ foreach net {inp inn refp refn clk hi lo bit vdd vss} {
     if {$net in {vdd vss strobe}} {
         set x [expr {$xmin + 0.3}]
         set y [dict get $track_y [expr {$net eq "vdd" ? "B0band" : "B4band"}],$net]
+        set layer metal1
+    } elseif {$net eq "clk"} {
+        set x [lindex [dict get $points B0,clk] 0]
+        set y [dict get $track_y B0,clk]
         set layer metal1
     } elseif {[dict exists $trunk_end $net,m2]} {
         lassign [dict get $trunk_end $net,m2] x y0 y1
