@@ -143,10 +143,10 @@ set quad1 [list [list xdum1 {*}$dummy] {xq1 n 2 1 {inp refn refp inn} {taili xa 
 set quad2 [list [list xdum3 {*}$dummy] {xq2 n 2 1 {inn refp refn inp} {taili xb tailr xa taili}} [list xdum4 {*}$dummy]]
 
 # Tracks of each bus from top to bottom; a/b is one track with a on the left half and
-# its twin on the right
+# its twin on the right, and a+b one track shared by nets that stand apart
 set order [dict create \
-    B0 {clk clkd hi/lo bit oa ob bitb setn/clrn strobe} \
-    B1 {vdd strobe clkd bit/bitb setn/clrn hi/lo xa/xb oa/ob taili/tailr sa/sb vss} \
+    B0 {hi/lo bit+clkd oa ob bitb+clk setn/clrn strobe} \
+    B1 {vdd strobe bit/bitb setn/clrn+clkd hi/lo xa/xb oa/ob taili/tailr+sa/sb vss} \
     B2 {taili tailr xa/xb inp/inn refn/refp vss} \
     B3 {xa/xb vss inp inn refn refp} \
     B4 {vss xa xb}]
@@ -239,7 +239,7 @@ proc tracks {bus top} {
     global order track_y pitch
     set index 0
     foreach entry [dict get $order $bus] {
-        foreach net [split $entry /] {
+        foreach net [split $entry /+] {
             dict set track_y $bus,$net [expr {$top - $index * $pitch}]
         }
         incr index
@@ -323,7 +323,7 @@ proc span {bus net} {
 }
 
 # Tracks, each twin's the mirror image of the other's
-dict for {bus entries} $order {
+dict for {bus entries} [dict map {bus entries} $order {concat {*}[lmap entry $entries {split $entry +}]}] {
     foreach entry $entries {
         set nets [split $entry /]
         set range [span $bus [lindex $nets 0]]
