@@ -5,6 +5,9 @@
 # terminals reach them by vertical metal2 stubs, and metal3 trunks in the gaps between
 # columns join a net's tracks. Twins stand at mirrored places.
 
+# taili and tailr count as twins for the tail switches, which stand at mirrored places;
+# in the input quad both tails are their own mirror images
+
 set twins {oa ob xa xb hi lo setn clrn bit bitb sa sb taili tailr inp inn refn refp}
 set twin [dict create]
 foreach {left right} $twins {
@@ -80,8 +83,9 @@ proc device_width {device} {
     return $width
 }
 
-# Place a device centred on x with its diffusion's gate-side edge at y. Gates face up
-# (top) or down; return its terminals {net x y face}, y being the via on the terminal.
+# Place a device centred on x with its diffusion's gate-side edge at y, gates facing up
+# (top) or down, and add its terminals {net x y side device} to the list, y being the
+# via on the terminal
 set terminals {}
 proc place {device x y face} {
     global terminals
@@ -189,6 +193,10 @@ foreach column $delay {
 set xmin [expr {-$half_left}]
 set xmax [expr {$x - 0.4}]
 
+# Dummies 0.4 um from the quad
+set offset [expr {([device_width [lindex $quad1 1]] + [device_width [lindex $quad1 0]]) / 2 + 0.4}]
+set quad_xs [list -$offset 0 $offset]
+
 # Trunks {net x layer buses}, metal3 in the gaps between columns. The inputs join
 # their two rows' gates with metal2 just outside the dummies.
 set trunks {}
@@ -209,11 +217,12 @@ set x [dict get $outer xspa2]
 lappend trunks [list vdd $x m3 {B0band B1}] [list vss $x m3 {B1 B2band B2 B3 B4 B4band}]
 lappend trunks [list strobe 0 m3 {B0 B1}]
 lappend trunks [list clkd [dict get $outer xdrp] m3 {B0 B1}]
-foreach net {inp refn} x {5.1 5.55} {
+set edge [expr {$offset + [device_width [lindex $quad1 0]] / 2}]
+foreach net {inp refn} x [list [expr {$edge + 0.4}] [expr {$edge + 0.85}]] {
     lappend trunks [list $net -$x m2 {B2 B3}] [list [twin_of $net] $x m2 {B2 B3}]
 }
 
-# Rows, top to bottom: {name devices x's face bus-above bus-below}
+# Rows of the columns
 set prow {}
 set nrow {}
 set xs {}
@@ -223,8 +232,6 @@ foreach column $columns {
     lappend nrow $n
     lappend xs $x
 }
-set offset [expr {5.45 / 2 + 0.4 + 1.58 / 2}]
-set quad_xs [list -$offset 0 $offset]
 
 # Heights: the rows' diffusion edges and every track, from the top down
 proc widest {devices} {
