@@ -265,7 +265,6 @@ set last [tracks B3 [expr {$yq1 - 2.55}]]
 set yq2 [expr {$last - 0.8}]
 set last [tracks B4 [expr {$yq2 - 2.55}]]
 dict set track_y B4band,vss [expr {$last - $pitch}]
-set ybottom [expr {$last - $pitch}]
 
 load comparator -silent
 
@@ -291,8 +290,9 @@ foreach row [list \
             continue
         }
         set bus [expr {$side eq "top" ? $above : $below}]
+
+        # the quad's tail strips run straight up through both rows to the bus over them
         if {$net in {taili tailr} && [string match xq* $name]} {set bus B2}
-        if {$net eq "vss" && $bus eq "B4"} {set bus B4band}
         lappend stubs [list $net $x $yvia $bus]
     }
 }
@@ -317,8 +317,8 @@ proc span {bus net} {
     }
     if {$xs eq ""} {return {}}
 
-    # run the supplies and strobe as far right as left, so that each twin's track has the same
-    # neighbours as its own
+    # run the supplies and strobe as far right as left, so that each twin's track has
+    # the same neighbours as its own
     set x0 [tcl::mathfunc::min {*}$xs]
     set x1 [tcl::mathfunc::max {*}$xs]
     if {$net in {vdd vss strobe}} {
@@ -403,7 +403,7 @@ set ycap_top [expr {$last2 - 2.3}]
 set ycap [expr {$ycap_top - 3.7}]
 box values [u $xcap] [u $ycap] [u $xcap] [u $ycap]
 generate xdlc sky130_fd_pr__cap_mim_m3_1 w 3.3 l 3.3
-set xplate [expr {$xcap + 1.85}]
+set xplate [expr {$xcap + 0.2 + 3.3 / 2}]
 set xclkd [lindex [dict get $trunk_end clkd,m3] 0]
 set yisland [expr {$ycap_top + 1.5}]
 rect m4 [expr {$xplate - 0.25}] [expr {$ycap_top - 0.6}] [expr {$xplate + 0.25}] [expr {$yisland + 0.25}]
@@ -421,7 +421,7 @@ via2 vss $xfinger $yband
 set index 0
 foreach net {inp inn refp refn clk hi lo bit vdd vss} {
     incr index
-    if {$net in {vdd vss strobe}} {
+    if {$net in {vdd vss}} {
         set x [expr {$xmin + 0.3}]
         set y [dict get $track_y [expr {$net eq "vdd" ? "B0band" : "B4band"}],$net]
         set layer metal1
