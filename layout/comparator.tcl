@@ -355,6 +355,7 @@ foreach stub $stubs {
 }
 
 # Jumpers from each n gate up to the p gate on the same centre
+set jumper_middle [dict create]
 foreach jumper $jumpers {
     lassign $jumper net x y
     set found ""
@@ -367,6 +368,7 @@ foreach jumper $jumpers {
     via2 $net $x $y
     via2 $net $x $ytop
     wire m3 $net [expr {$x - 0.17}] [expr {$y - 0.17}] [expr {$x + 0.17}] [expr {$ytop + 0.17}]
+    dict set jumper_middle $net [list $x [expr {($y + $ytop) / 2.0}]]
 }
 
 # Trunks
@@ -426,9 +428,8 @@ foreach net {inp inn refp refn clk hi lo bit vdd vss} {
         set y [dict get $track_y [expr {$net eq "vdd" ? "B0band" : "B4band"}],$net]
         set layer metal1
     } elseif {$net eq "clk"} {
-        set x [lindex [dict get $points B0,clk] 0]
-        set y [dict get $track_y B0,clk]
-        set layer metal1
+        lassign [dict get $jumper_middle clk] x y
+        set layer metal3
     } elseif {[dict exists $trunk_end $net,m2]} {
         lassign [dict get $trunk_end $net,m2] x y0 y1
         set y [expr {($y0 + $y1) / 2.0}]
