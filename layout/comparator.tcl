@@ -150,7 +150,7 @@ set quad2 [list [list xdum3 {*}$dummy] {xq2 n 2 1 {inn refp refn inp} {taili xb 
 # its twin on the right, and a+b one track shared by nets that stand apart
 set order [dict create \
     B0 {hi/lo bit+clkd oa ob bitb+clk setn/clrn strobe} \
-    B1 {vdd strobe bit/bitb setn/clrn+clkd hi/lo xa/xb oa/ob taili/tailr+sa/sb vss} \
+    B1 {vdd strobe bit/bitb+hi/lo setn/clrn+clkd xa/xb+sa/sb oa/ob taili/tailr vss} \
     B2 {taili tailr xa/xb inp/inn refn/refp vss} \
     B3 {xa/xb vss inp inn refn refp} \
     B4 {vss xa xb}]
