@@ -36,7 +36,7 @@ cbit bit 0 5f
 
 .control
 set num_threads=1
-save clk hi lo bit
+save clk hi lo bit vdd
 
 * Find the trip point to 0.4 mV by bisection
 let low = 0.05
@@ -61,7 +61,8 @@ let trip = (low + high) / 2
 let trip_mv = (trip - 0.15) * 1000
 
 * Time bit from the clock edge, 5 mV past the trip point
-alterparam vin = $&high + 0.005
+let overdrive = trip + 0.005
+alterparam vin = $&overdrive
 reset
 tran 0.1n 30n 0 1n
 meas tran supply find v(vdd) at=5n
