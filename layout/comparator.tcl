@@ -163,7 +163,7 @@ proc column_width {column} {
     return $width
 }
 
-proc rename {device name} {
+proc with_name {device name} {
     if {$device ne ""} {lset device 0 $name}
     return $device
 }
@@ -177,8 +177,8 @@ foreach column [lreverse $left] names [lreverse $right_names] {
     set centre [expr {$x + $width / 2.0}]
     lassign $column p n
     lappend columns [list $p $n -$centre]
-    lappend columns [list [rename [mirror_device $p] [lindex $names 0]] \
-        [rename [mirror_device $n] [lindex $names 1]] $centre]
+    lappend columns [list [with_name [mirror_device $p] [lindex $names 0]] \
+        [with_name [mirror_device $n] [lindex $names 1]] $centre]
     set x [expr {$x + $width + 0.4}]
     dict set outer [lindex $p 0] [expr {-$x + 0.2}]
     dict set outer [lindex $names 0] [expr {$x - 0.2}]
