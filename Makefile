@@ -49,7 +49,8 @@ test: $(COSIM) unit signoff
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
-# core and pair layouts from one Magic script, rebuilt every time; a script error leaves no GDS
+# core and pair from one Magic script, the comparator from its own, rebuilt every time; a
+# script error leaves no GDS
 MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
 LAYOUT_CELLS := core pair
@@ -58,18 +59,23 @@ LAYOUT_CELLS := core pair
 
 layout:
 	@mkdir -p build/layout
-	rm -f $(LAYOUT_CELLS:%=build/layout/%.gds)
+	rm -f $(LAYOUT_CELLS:%=build/layout/%.gds) build/layout/comparator.gds
 	@for cell in $(LAYOUT_CELLS); do \
 	  echo "== layout $$cell"; \
 	  CELL=$$cell magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/amplifier_cell.tcl < /dev/null > build/layout/$$cell.log 2>&1; \
 	  tail -3 build/layout/$$cell.log; \
 	  test -s build/layout/$$cell.gds || { echo "no GDS for $$cell, see build/layout/$$cell.log"; exit 1; }; \
 	done
+	@echo "== layout comparator"
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/comparator.tcl < /dev/null > build/layout/comparator.log 2>&1; \
+	  tail -3 build/layout/comparator.log; \
+	  test -s build/layout/comparator.gds || { echo "no GDS for comparator, see build/layout/comparator.log"; exit 1; }
 
 layout-png: layout
 	@for cell in $(LAYOUT_CELLS); do \
 	  $(PYTHON_EXE) scripts/layout_png.py build/layout/$$cell.gds doc/$${cell}_layout.png 800 || exit 1; \
 	done
+	$(PYTHON_EXE) scripts/layout_png.py build/layout/comparator.gds doc/comparator_layout.png 600
 
 clean:
 	rm -rf build
