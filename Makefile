@@ -67,7 +67,7 @@ layout:
 	  test -s build/layout/$$cell.gds || { echo "no GDS for $$cell, see build/layout/$$cell.log"; exit 1; }; \
 	done
 	@echo "== layout comparator"
-	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/comparator.tcl < /dev/null > build/layout/comparator.log 2>&1; \
+	@magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/comparator.tcl < /dev/null > build/layout/comparator.log 2>&1; \
 	  tail -3 build/layout/comparator.log; \
 	  test -s build/layout/comparator.gds || { echo "no GDS for comparator, see build/layout/comparator.log"; exit 1; }
 

@@ -37,4 +37,16 @@ cwp2 p2 vss 60f
 cwp2b p2b vss 60f
 cwt3 t3 vss 20f
 cwt5 t5 vss 20f
+
+* Wire loads of the two pairs, estimated before the pair was drawn. The pair's schematic no
+* longer holds them because LVS refuses ideal elements, and they stay here until the
+* converter's benches simulate the extracted pair.
+cwsum2p sum2p vss 8f
+cwsum2n sum2n vss 8f
+cwres2p res2p vss 25f
+cwres2n res2n vss 25f
+cwsum3p sum3p vss 8f
+cwsum3n sum3n vss 8f
+cwres3p res3p vss 25f
+cwres3n res3n vss 25f
 .ends pipeline

@@ -92,6 +92,8 @@ lcmc xcorec.xamp_cmc cqc 1e9
 bcmc cqc 0 v=max(v(ibb3), 0.3)
 
 * D: stage 3 samples an ideal source, amplifier 2 amplifies for stage 4
+* The pairs carry the wire loads estimated before the pair was drawn (cw*), which its
+* schematic no longer holds.
 rrefpd vrefp_src vrefpd 50
 rrefnd vrefn_src vrefnd 50
 rcmd vcm_src vcmd 50
@@ -102,6 +104,10 @@ lsumnd sumnd sqnd 1e9
 bsumpd sqpd 0 v=(v(vcmd)+v(outpd))/2
 bsumnd sqnd 0 v=(v(vcmd)+v(outnd))/2
 lcmd xpaird.xamp.cmc cqd 1e9
+cwspd sumpd 0 8f
+cwsnd sumnd 0 8f
+cwopd outpd 0 25f
+cwond outnd 0 25f
 bcmd cqd 0 v=max(v(iba2)+(v(outpd)+v(outnd))/2-v(vcmd), 0.3)
 
 * E: amplifier 2 amplifies for stage 3
@@ -115,6 +121,10 @@ lsumne sumne sqne 1e9
 bsumpe sqpe 0 v=(v(vcme)+v(outpe))/2
 bsumne sqne 0 v=(v(vcme)+v(outne))/2
 lcme xpaire.xamp.cmc cqe 1e9
+cwspe sumpe 0 8f
+cwsne sumne 0 8f
+cwope outpe 0 25f
+cwone outne 0 25f
 bcme cqe 0 v=max(v(ibb2)+(v(outpe)+v(outne))/2-v(vcme), 0.3)
 xloade outpe outne t3 t5 vrefpe vrefne vcme 0 vdd vdd 0 0 vdd vdd 0 vdd 0 residue_load
 
