@@ -106,9 +106,22 @@ The same script draws the pair (amplifiers 2 and 3 with their two one-unit
 stages) when the environment variable `CELL` is `pair`. The pair differs from
 the core only in its odd stage, which has one capacitor row, one reference
 selection and switches sized for 100 fF. It covers 19427 um^2 (90.68 um by
-214.24 um, signoff's pair.area_um2 from `signoff run signoff/pair.toml --only
-drc,lvs,pex` at commit 5c88ee5). `make layout` builds `build/layout/core.gds`
-and `build/layout/pair.gds`, and `make layout-png` redraws both pictures.
+214.24 um, signoff's pair.area_um2 from `signoff run signoff/pair.toml` at
+commit 788d3b2).
+
+The comparator is drawn by `layout/comparator.tcl` and covers 738 um^2
+(26.2 um by 28.2 um, signoff's comparator.area_um2 from `signoff run
+signoff/comparator.toml` at commit 788d3b2), with its four input devices in
+a common-centroid arrangement with dummies and its latch mirrored about the
+axis between oa and ob.
+
+![Comparator layout](doc/comparator_layout.png)
+
+`make layout` builds `build/layout/core.gds`, `build/layout/pair.gds` and
+`build/layout/comparator.gds`, and `make layout-png` redraws the pictures.
+The pair and the comparator pass DRC, LVS and their own rows in their own
+configurations, but the converter's benches still simulate both from their
+schematics with estimated wire loads.
 
 ## Circuits
 
@@ -169,8 +182,8 @@ corners and holds each figure to its limit.
 | Command | What it does |
 |---|---|
 | `make` | converts the 32 DC levels at typical and prints each level, its code and its error |
-| `make test` | builds the logic for the co-simulation and the core's and pair's layouts, runs the project's own tests, runs `signoff run` on each configuration in `signoff/` (four simulations at a time, or one a core on a machine with fewer than four, `JOBS=N` to change it), and prints `signoff/pending` |
-| `make layout` | builds the core's and the pair's GDS from their Magic script |
+| `make test` | builds the logic for the co-simulation and the layouts of the core, the pair and the comparator, runs the project's own tests, runs `signoff run` on each configuration in `signoff/` (four simulations at a time, or one a core on a machine with fewer than four, `JOBS=N` to change it), and prints `signoff/pending` |
+| `make layout` | builds the GDS of the core and the pair from their shared Magic script, and the comparator's from its own |
 | `make model` | runs the model bench at typical: block characterisation, SNDR and DNL |
 | `make logic` | runs the logic's self-checking testbench and reset test |
 | `make flow` | takes the logic through the OpenROAD flow and prints its slacks and violations |

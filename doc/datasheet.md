@@ -162,18 +162,28 @@ deviation of stage 1's Cs/Cf over 30 mismatch samples at tt, extracted core);
 signoff notes that this bench's operating point converged only through
 ngspice's transient fallback.
 
-The pair's own configuration (`signoff/pair.toml`) holds its DRC, its LVS
-and two rows on the extracted pair alone, which are not yet part of the
-converter's benches. The figures below come from `signoff sim
-signoff/pair.toml pair_drawn_loop --corner C` at commit 5c88ee5; the other
-corners were not run.
+The pair and the comparator have configurations of their own
+(`signoff/pair.toml`, `signoff/comparator.toml`), each with its DRC, its LVS
+and rows on the extracted block alone. The converter's benches do not use
+these extractions yet: they still simulate the pair and the comparator from
+their schematics with estimated wire loads. The figures below come from
+`signoff run signoff/pair.toml` and `signoff run signoff/comparator.toml` at
+commit 788d3b2 (2026-12-24), both `SIGNOFF PASS`, on the extracted layouts.
 
-| Row | Limit | tt | ss_cold |
-|---|---|---|---|
-| Amplifier 2 stage 3 phase margin, 4 MS/s (pair_drawn_loop) | ≥ 60° | 76.7 | 86.3 |
-| Amplifier 2 stage 3 phase margin, 0.5 MS/s (pair_drawn_loop) | ≥ 60° | 82.3 | 91.5 |
-| Amplifier 2 stage 3 loop gain at 1 kHz, 4 MS/s (pair_drawn_loop) | ≥ 36 dB | 56.7 | 57.0 |
-| Amplifier 2 stage 3 loop gain at 1 kHz, 0.5 MS/s (pair_drawn_loop) | ≥ 36 dB | 54.0 | 53.4 |
+| Row | Limit | tt | ss_hot | ss_cold | ff_cold | ff_hot |
+|---|---|---|---|---|---|---|
+| Amplifier 2 stage 3 phase margin, 4 MS/s (pair_drawn_loop) | ≥ 60° | 76.7 | 76.4 | 86.3 | 78.7 | 72.9 |
+| Amplifier 2 stage 3 phase margin, 0.5 MS/s (pair_drawn_loop) | ≥ 60° | 82.3 | 80.5 | 91.5 | 87.4 | 80.3 |
+| Amplifier 2 stage 3 loop gain at 1 kHz, 4 MS/s (pair_drawn_loop) | ≥ 36 dB | 56.7 | 56.3 | 57.0 | 56.4 | 50.7 |
+| Amplifier 2 stage 3 loop gain at 1 kHz, 0.5 MS/s (pair_drawn_loop) | ≥ 36 dB | 54.0 | 53.6 | 53.4 | 53.8 | 46.3 |
+| Comparator decision, clock to bit at 5 mV overdrive (comparator_decision) | ≤ 4.5 ns | 2.78 | 3.96 | 3.50 | 2.02 | 2.35 |
+
+The drawn comparator decides about 65% later than its schematic (1.68 ns at
+tt and 2.50 ns at ss_hot on the schematic, `signoff sim --schematic` on the
+comparator branch before the merge), because its wiring adds about 11.5 fF to
+each latch output and delays the strobe, the latch and the SR latch. The
+4.5 ns limit is the shortest lead plus the shortest gap of the phase rows,
+and ss_hot leaves 0.54 ns of it.
 
 ### Logic
 
@@ -352,6 +362,29 @@ Each output of amplifier 1 carries 99.7 fF of extracted wiring
 attempts did not reach; 21.6 fF of it is the fringe of the amplifier's own
 Miller capacitor. Stage 1's phase margin on the extracted core stays above
 66° at every corner (Results).
+
+![Pair layout](pair_layout.png)
+
+The pair (amplifier 2 or 3 with an odd and an even stage of one unit each)
+is drawn by the same script with `CELL=pair` and covers 19427 µm² (90.68 µm
+by 214.24 µm, signoff's pair.area_um2). It has the core's rows, with one
+capacitor row and one reference selection for its odd stage, and the odd
+stage's bus is ordered so that its Cs and Cf trunks carry equal wiring
+(`failures/pair_odd_stage_wiring.rst`). The extracted pair carries about
+99 fF on each output and 25 fF on each summing node.
+
+![Comparator layout](comparator_layout.png)
+
+The comparator is drawn by `layout/comparator.tcl` and covers 738 µm²
+(26.2 µm by 28.2 µm, signoff's comparator.area_um2). The four input devices
+stand in two rows of two fingers each (inp, refn, refp, inn over inn, refp,
+refn, inp), so every device has its centroid on the axis, with a grounded
+dummy at each end of each row. The latch, precharge devices, tails, output
+inverters and SR latch are mirrored about the axis between oa and ob, and
+the strobe delay with its 25 fF MIM stands beside them.
+
+The three drawn blocks take 21815 + 2 × 19427 + 15 × 738 = 71745 µm² in the
+converter (figures from the runs named under Results).
 
 ![Stage 1 residue](residue_settling.png)
 
