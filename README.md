@@ -80,10 +80,12 @@ every level after a ±0.65 V or ±0.7 V level within 1 LSB at tt, ss_cold and
 ff_hot in both modes (design review R8 and R20).
 The four planted faults were caught.
 
-`signoff/pending` holds one line: CI's wall time. The clean-clone run of
-commit 8f91244 (2026-12-24) took 178.7 CPU-minutes (user plus system time),
-within the project's budget of 180, and 64.5 minutes on 8 cores with four
-simulations at a time, against the specification's aim of 30 minutes
+`signoff/pending` holds two lines: CI's CPU and wall time. The clean-clone
+run of commit 6792f72 (2026-12-24), the first with the pair's and the
+comparator's own configurations, took 188.4 CPU-minutes (user plus system
+time) against the project's budget of 180, and 69.0 minutes on 8 cores with
+four simulations at a time, against the specification's aim of 30 minutes.
+The run of 8f91244 before them took 178.7 CPU-minutes and 64.5 minutes
 (design review R3 and R22).
 
 ## Layout
