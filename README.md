@@ -30,7 +30,9 @@ every bias current is divided by 8.
 Each row of the specification, with its worst figure over the five corners
 (and both modes where the row holds both), from the clean-clone `.ci/run`
 of commit 8f91244 (2026-12-24, empty HOME, 8 cores), which ended
-`SIGNOFF PASS` for both configurations. "Extracted core" means transistors
+`SIGNOFF PASS` for both configurations. The clean-clone run of 6792f72, with
+the pair's and the comparator's own configurations added, gave the same
+figures and ended `SIGNOFF PASS` for all four. "Extracted core" means transistors
 with amplifier 1 and stages 1 and 2 simulated from the drawn layout
 (wiring capacitance, no wire resistance) and every other block from its
 schematic; "model" means the real-number model with parameters fitted to
