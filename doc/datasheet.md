@@ -179,8 +179,8 @@ commit 788d3b2 (2026-12-24), both `SIGNOFF PASS`, on the extracted layouts.
 | Comparator decision, clock to bit at 5 mV overdrive (comparator_decision) | ≤ 4.5 ns | 2.78 | 3.96 | 3.50 | 2.02 | 2.35 |
 
 The drawn comparator decides about 65% later than its schematic (1.68 ns at
-tt and 2.50 ns at ss_hot on the schematic, `signoff sim --schematic` on the
-comparator branch before the merge), because its wiring adds about 11.5 fF to
+tt and 2.50 ns at ss_hot on the schematic, `signoff sim
+signoff/comparator.toml comparator_decision --schematic` at commit 645cb5c), because its wiring adds about 11.5 fF to
 each latch output and delays the strobe, the latch and the SR latch. The
 4.5 ns limit is the shortest lead plus the shortest gap of the phase rows,
 and ss_hot leaves 0.54 ns of it.
@@ -371,7 +371,9 @@ by 214.24 µm, signoff's pair.area_um2). It has the core's rows, with one
 capacitor row and one reference selection for its odd stage, and the odd
 stage's bus is ordered so that its Cs and Cf trunks carry equal wiring
 (`failures/pair_odd_stage_wiring.rst`). The extracted pair carries about
-99 fF on each output and 25 fF on each summing node.
+99 fF of wiring on each output and 21 fF on each summing node on the stage
+side with 4.5 fF more on the amplifier side (the extracted netlist of
+`signoff run signoff/pair.toml` at commit 788d3b2).
 
 ![Comparator layout](comparator_layout.png)
 
