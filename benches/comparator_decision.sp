@@ -5,11 +5,13 @@
 * Supply
 vdut vdd 0 {vdd}
 
-* Taps at +Vref/4, each through the 50 Ohm of a ladder tap
-vrefp refp_src 0 0.975
-rrefp refp_src refp 50
-vrefn refn_src 0 0.825
-rrefn refn_src refn 50
+* Taps at +Vref/4 from the converter's ladder, whose 25 kOhm taps take the kickback
+.include netlist/ladder.spice
+vvrefp vrefp_src 0 1.2
+rvrefp vrefp_src vrefp 50
+vvrefn vrefn_src 0 0.6
+rvrefn vrefn_src vrefn 50
+xladder vrefp vrefn t2 t3 t4 t5 t6 0 ladder
 
 * Differential input around 0.9 V
 vinp inp_src 0 pwl(0 0.9 1n 0.9 2n {0.9 + vin/2})
@@ -20,7 +22,7 @@ rinn inn_src inn 100
 * Clock rising at 10 ns with 0.2 ns edges, about those of the advanced phases' drivers
 vclk clk 0 pulse(0 {vdd} 10n 0.2n 0.2n 124n 250n)
 
-xdut inp inn refp refn clk hi lo bit vdd 0 comparator
+xdut inp inn t5 t3 clk hi lo bit vdd 0 comparator
 
 * DAC select on hi and lo, capture on bit
 chi hi 0 15f
