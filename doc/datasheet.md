@@ -168,7 +168,9 @@ and rows on the extracted block alone. The converter's benches do not use
 these extractions yet: they still simulate the pair and the comparator from
 their schematics with estimated wire loads. The figures below come from
 `signoff run signoff/pair.toml` and `signoff run signoff/comparator.toml` at
-commit 788d3b2 (2026-12-24), both `SIGNOFF PASS`, on the extracted layouts.
+commits 788d3b2 and 3b9e461 (2026-12-24), both `SIGNOFF PASS`, on the extracted
+layouts. The comparator's bench takes its references from the converter's
+ladder.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
@@ -176,14 +178,14 @@ commit 788d3b2 (2026-12-24), both `SIGNOFF PASS`, on the extracted layouts.
 | Amplifier 2 stage 3 phase margin, 0.5 MS/s (pair_drawn_loop) | ≥ 60° | 82.3 | 80.5 | 91.5 | 87.4 | 80.3 |
 | Amplifier 2 stage 3 loop gain at 1 kHz, 4 MS/s (pair_drawn_loop) | ≥ 36 dB | 56.7 | 56.3 | 57.0 | 56.4 | 50.7 |
 | Amplifier 2 stage 3 loop gain at 1 kHz, 0.5 MS/s (pair_drawn_loop) | ≥ 36 dB | 54.0 | 53.6 | 53.4 | 53.8 | 46.3 |
-| Comparator decision, clock to bit at 5 mV overdrive (comparator_decision) | ≤ 4.5 ns | 2.78 | 3.96 | 3.50 | 2.02 | 2.35 |
+| Comparator decision, clock to bit at 5 mV overdrive (comparator_decision) | ≤ 4.5 ns | 2.83 | 3.99 | 3.55 | 2.08 | 2.40 |
 
-The drawn comparator decides about 65% later than its schematic (1.68 ns at
-tt and 2.50 ns at ss_hot on the schematic, `signoff sim
-signoff/comparator.toml comparator_decision --schematic` at commit 645cb5c), because its wiring adds about 11.5 fF to
+The drawn comparator decides about 60% later than its schematic (1.71 ns at
+tt and 2.51 ns at ss_hot on the schematic, `signoff sim
+signoff/comparator.toml comparator_decision --schematic` at commit 3b9e461), because its wiring adds about 11.5 fF to
 each latch output and delays the strobe, the latch and the SR latch. The
 4.5 ns limit is the shortest lead plus the shortest gap of the phase rows,
-and ss_hot leaves 0.54 ns of it.
+and ss_hot leaves 0.51 ns of it.
 
 ### Logic
 
