@@ -1,10 +1,10 @@
 # teapipe
 
 PYTHON ?= python3
-# each stability run holds about 2.7 GB, so four simulations at a time fit in 16 GB; on a
-# machine with fewer cores (CI may have 2), one a core, since more would only share them and
-# stretch each run towards its time-out
-JOBS ?= $(shell n=$$(nproc); echo $$(( n < 4 ? n : 4 )))
+# one simulation a core, up to 8: a run holds at most about 0.9 GB (convert, residue and
+# model benches; a stability stage 0.75 GB), so eight fit in 8 GB. More than the cores
+# would only share them and stretch each run towards its time-out.
+JOBS ?= $(shell n=$$(nproc); echo $$(( n < 8 ? n : 8 )))
 
 # every configuration in signoff/ but the locked limits, so a new one cannot be skipped
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))

@@ -32,17 +32,29 @@ largest step of 2 or 2.5 ns left the iterations as they were. bypass=1 cut
 the time by about 30% but moved stage residues by as much as a decision
 flip, so it is not taken.
 
-A stability run holds 2.8 GB from the moment its netlist is expanded, before
+A stability run held 2.8 GB from the moment its netlist was expanded, before
 any analysis (656,000 lines after expansion, 1,703 equations before the
-matrix is built). Its deck holds about 4,800 transistors: the loads (the
+matrix is built). Its deck held about 4,800 transistors: the loads (the
 next stage and the comparators of each of the six configurations) about
 2,260, the stage networks about 1,400, and the amplifiers with their probed
 copies about 1,100. Each kit transistor is a subcircuit whose model cards
 ngspice copies for every instance, about 0.75 MB each in a deck of 200
 identical devices, although signoff's ngbehavior=hsa already keeps only the
 bins in use. Eight such runs would not fit in 23 GB beside the other
-benches, so JOBS stays 4. Fewer transistors in one deck (the configurations
-run one after another on one copy, changed by ``alter``) is the way left.
+benches, so JOBS stayed 4.
+
+Mended: the stability bench runs its six stage configurations one after
+another, one ngspice run each (``benches/stability_bench.py`` puts one of
+``benches/stability/stage1.inc`` to ``stage6.inc`` into the common deck).
+A run then holds 741 MB at most, and the figures are the single deck's
+within 0.003 degrees at tt (pm_stage3 87.9206 against 87.918, pm_cm
+91.2446 against 91.2514; ``signoff sim`` at tt in both modes, 2026-12-24),
+with 92 s of user time for both modes against 98 s. Tried first and
+dropped: one deck that picks its stage with ngspice's ``.if``, which stops
+on the kit's models (``Undefined parameter [rrdl]``). Not tried: ``alter``
+on a single copy, since it changes values and cannot change which nets an
+instance joins. JOBS now
+follows the core count, up to 8.
 
 Taken so far: ``xtrtol=3`` in the convert benches
 (``bench_cosim_trtol.rst``), which took the CPU time from 183.7 to 178.7

@@ -186,7 +186,7 @@ corners and holds each figure to its limit.
 | Command | What it does |
 |---|---|
 | `make` | converts the 32 DC levels at typical and prints each level, its code and its error |
-| `make test` | builds the logic for the co-simulation and the layouts of the core, the pair and the comparator, runs the project's own tests, runs `signoff run` on each configuration in `signoff/` (four simulations at a time, or one a core on a machine with fewer than four, `JOBS=N` to change it), and prints `signoff/pending` |
+| `make test` | builds the logic for the co-simulation and the layouts of the core, the pair and the comparator, runs the project's own tests, runs `signoff run` on each configuration in `signoff/` (one simulation a core, up to eight at a time, `JOBS=N` to change it), and prints `signoff/pending` |
 | `make layout` | builds the GDS of the core and the pair from their shared Magic script, and the comparator's from its own |
 | `make model` | runs the model bench at typical: block characterisation, SNDR and DNL |
 | `make logic` | runs the logic's self-checking testbench and reset test |
