@@ -59,3 +59,26 @@ follows the core count, up to 8.
 Taken so far: ``xtrtol=3`` in the convert benches
 (``bench_cosim_trtol.rst``), which took the CPU time from 183.7 to 178.7
 minutes and the convert bench's sum from 75 to 64 minutes.
+
+The clean-clone run of 51361e5 (2026-12-24, 8 cores, eight simulations at a
+time) took 32.6 minutes and 161.3 CPU-minutes (user 9545.7 s, system
+132.2 s), every configuration SIGNOFF PASS. Eight at a time cost no CPU
+time over four: the run before, of 6792f72 with four at a time, took 188.4.
+By run folder (first to last file written):
+
+========================================  ===============================================
+Part                                      Time
+========================================  ===============================================
+converter's rows (signoff's spec check)   19.9 min wall
+convert, five corners                     10.4 to 12.1 min, 18.9 at ff_cold
+convert_slow, tt                          13.3 min
+model, five corners                       3.3 to 3.7 min, 7.1 at ff_cold
+residue, five corners                     2.8 to 3.2 min, 7.1 at ff_cold
+stability, ten runs                       under 2 min each
+faults, three                             11.8 min wall
+bias fault, model bench at five corners   3.2 to 4.1 min, 8.4 at ff_cold, two at a time
+========================================  ===============================================
+
+So the wall time is now set by ff_cold: the convert bench there is the last
+of the rows to end, and the bias fault's model bench there is the last of
+the faults.

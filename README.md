@@ -82,13 +82,16 @@ every level after a ±0.65 V or ±0.7 V level within 1 LSB at tt, ss_cold and
 ff_hot in both modes (design review R8 and R20).
 The four planted faults were caught.
 
-`signoff/pending` holds two lines: CI's CPU and wall time. The clean-clone
-run of commit 6792f72 (2026-12-24), the first with the pair's and the
-comparator's own configurations, took 188.4 CPU-minutes (user plus system
-time) against the project's budget of 180, and 69.0 minutes on 8 cores with
-four simulations at a time, against the specification's aim of 30 minutes.
-The run of 8f91244 before them took 178.7 CPU-minutes and 64.5 minutes
-(design review R3 and R22).
+`signoff/pending` holds one line: CI's wall time. The clean-clone run of
+commit 51361e5 (2026-12-24), the first that runs the stability bench one
+stage configuration at a time and one simulation a core, took 32.6 minutes
+on 8 cores, against the specification's aim of 30 minutes, and 161.3
+CPU-minutes (user plus system time), within the project's budget of 180.
+The converter's rows took 19.9 minutes, bounded by the convert bench at
+ff_cold (18.9), and its three faults 11.8 minutes, bounded by the bias
+fault's model benches. The runs before it, four simulations at a time, took
+64.5 to 69.0 minutes and 178.7 to 188.4 CPU-minutes (design review R3 and
+R22).
 
 ## Layout
 
