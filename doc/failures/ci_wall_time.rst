@@ -82,3 +82,45 @@ bias fault, model bench at five corners   3.2 to 4.1 min, 8.4 at ff_cold, two at
 So the wall time is now set by ff_cold: the convert bench there is the last
 of the rows to end, and the bias fault's model bench there is the last of
 the faults.
+
+The model bench now runs its comparator ramps and its noise deck beside its
+pipeline run, and the convert bench its comparator ramps beside its converter
+run (``characterise.concurrently``), one ngspice process each. At ff_cold,
+with other runs on the machine (``signoff sim``, 2026-12-24), the ramps and
+the noise deck took 36 s of the model bench's 8.0 minutes and now overlap its
+pipeline run, which takes the rest: the gain is small, and the CPU time is
+unchanged.
+
+What bounds ff_cold, measured on the model bench's pipeline deck with ngspice's
+``rusage`` (each alone on the machine, with the core, pairs and comparators
+extracted): 8,916 accepted and 1,540 rejected time points and 86,614 Newton
+iterations at ff_cold, 8.3 a time point, against 7,176, 1,207 and 41,346 at tt,
+4.9 a time point; 481 s against 252 s. Loading the devices takes 78% of the
+time at ff_cold and 76% at tt.
+
+The drawn pair and comparator in every converter bench, tried and not landed
+-----------------------------------------------------------------------------
+
+The issue that draws the pair and the comparator into the converter's benches
+was built on the branch ``blocks`` (commits 95bde1f to 50a39ab). Every row
+held at every corner there, and the over-range record was renewed with the
+three drawn blocks (design review R22 to R24 on that branch). Its clean-clone
+``.ci/run`` (commit 37f92c5, 2026-12-25, 8 cores) ended ``SIGNOFF PASS`` for
+all four configurations but took 42.0 minutes and 230.9 CPU-minutes (user
+13,716.8 s, system 140.6 s, peak 1.34 GB), against 32.6 and 161.3 without
+them; one over-range run of the project's shared the machine for the first
+20 minutes. By run folder: convert 95 minutes over five corners (27.0 at
+ff_cold), stability 31, residue 30, model 29, the bias fault's model benches
+23, convert_slow 21.
+
+The extraction itself costs the converter benches about a fifth: the convert
+deck cut to 14 clocks at tt, four variants side by side, took 200.6 s with the
+core, pairs and comparators extracted, 183.0 s with the comparators from their
+schematic, 187.2 s with the pairs from theirs, and 164.0 s with both from
+their schematics (2026-12-25). The stability bench holds a third amplifier per
+stage of the pair (the schematic reference of design review R23).
+
+A CI of 230.9 CPU-minutes is over the project's budget of 180 and close to the
+240 that a 2-core CI with 120 minutes can give, so the integration stays on its
+branch until the converter benches' time is cut. The figures above are the
+measure of what has to be cut: about 50 CPU-minutes.
