@@ -233,45 +233,5 @@ class RatioTest(unittest.TestCase):
                 ch.core_ratios(self.corner(folder, ".subckt core a b\n.ends core\n"))
 
 
-class ConcurrentlyTest(unittest.TestCase):
-    def test_results_in_the_given_order(self):
-        import time
-
-        def slow():
-            time.sleep(0.05)
-            return "first"
-        self.assertEqual(ch.concurrently(slow, lambda: "second"), ["first", "second"])
-
-    def test_tasks_run_side_by_side(self):
-        import threading
-        both = threading.Barrier(2, timeout=5)
-        # each waits for the other, which only tasks run side by side pass
-        self.assertEqual(sorted(ch.concurrently(both.wait, both.wait)), [0, 1])
-
-    def test_a_failure_is_raised_after_every_task_ended(self):
-        ended = []
-
-        def fails():
-            raise MeasureError("deck failed")
-
-        def later():
-            import time
-            time.sleep(0.05)
-            ended.append(True)
-            return 1
-        with self.assertRaises(MeasureError):
-            ch.concurrently(later, fails)
-        self.assertEqual(ended, [True])
-
-    def test_the_first_failure_in_order_is_raised(self):
-        def first():
-            raise MeasureError("first")
-
-        def second():
-            raise MeasureError("second")
-        with self.assertRaisesRegex(MeasureError, "first"):
-            ch.concurrently(first, second)
-
-
 if __name__ == "__main__":
     unittest.main()

@@ -5,7 +5,6 @@ import os
 import re
 import subprocess
 import sys
-from concurrent.futures import ThreadPoolExecutor
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 from measure import MeasureError  # noqa: E402
@@ -103,25 +102,6 @@ def run_deck(corner, name, text):
         if lowered.startswith("error") or "fatal" in lowered or "simulation interrupted" in lowered:
             raise MeasureError(f"{name}: {line.strip()}")
     return output
-
-
-def concurrently(*tasks):
-    """Run independent decks side by side, one ngspice process each; results in order.
-
-    Every task runs to its end; the first failure in the given order is then raised, so a
-    bench never reports figures from a set of runs with one missing."""
-    with ThreadPoolExecutor(max_workers=len(tasks)) as pool:
-        futures = [pool.submit(task) for task in tasks]
-        outcomes = []
-        for future in futures:
-            try:
-                outcomes.append((future.result(), None))
-            except Exception as problem:  # noqa: BLE001 - re-raised below, in order
-                outcomes.append((None, problem))
-    for _, problem in outcomes:
-        if problem is not None:
-            raise problem
-    return [result for result, _ in outcomes]
 
 
 def figures(output, names):
@@ -555,7 +535,7 @@ def comparator_offset(corner):
 
     The trip point is threshold + offset + memory after a low decision and
     threshold + offset - memory after a high one."""
-    (upward, threshold), (downward, _) = concurrently(lambda: comparator_trip(corner, True),
-                                                      lambda: comparator_trip(corner, False))
+    upward, threshold = comparator_trip(corner, True)
+    downward, _ = comparator_trip(corner, False)
     offset = (upward + downward) / 2 - threshold
     return offset, (upward - downward) / 2, threshold

@@ -64,9 +64,8 @@ def main():
     if corner.slow:
         raise MeasureError("the convert bench runs at 4 MS/s")
 
-    # transistors, with the comparator's ramps beside the long run
-    output, comparator = ch.concurrently(lambda: ch.run_deck(corner, RUN, transistor_deck(corner)),
-                                         lambda: ch.comparator_offset(corner))
+    # transistors
+    output = ch.run_deck(corner, RUN, transistor_deck(corner))
     codes = parse_codes(output)
     errors = code_errors(codes)
     power = ch.figures(output, ["power_uw"])["power_uw"]
@@ -86,6 +85,7 @@ def main():
         # nine levels hold three terms; a cubic fitted to them misplaced the end codes
         stages[stage] = ch.fit_stage(points[stage], ratios[stage], compression=False)
         print(ch.stage_line(stage, ratios[stage], stages[stage], len(points[stage])))
+    comparator = ch.comparator_offset(corner)
     print("comparator offset {:.2f} mV, memory {:+.2f} mV, threshold {:.2f} mV".format(
         *(value * 1e3 for value in comparator)))
 

@@ -78,12 +78,8 @@ def main():
     for stage in range(3, ch.STAGES + 1):
         ratios[stage] = pair
 
-    # the pipeline's tracking run, the comparator's two ramps and the noise deck are
-    # independent, so they run side by side (the stage run is the longest)
-    (points, slopes, carries), comparator, noise = ch.concurrently(
-        lambda: stage_run(corner), lambda: ch.comparator_offset(corner), lambda: noise_run(corner))
-
     # stage transfers and stage 1's tracking
+    points, slopes, carries = stage_run(corner)
     stages = {}
     for stage in range(1, ch.STAGES + 1):
         # an even stage's amplifier last held the odd stage's residue of the same sample, which
@@ -99,8 +95,10 @@ def main():
         *(tracking[name] * 1e9 for name in ("delay0", "delay1", "delay2"))))
 
     # comparators and noise
+    comparator = ch.comparator_offset(corner)
     print("comparator offset {:.2f} mV, memory {:+.2f} mV, threshold {:.2f} mV".format(
         *(value * 1e3 for value in comparator)))
+    noise = noise_run(corner)
     print("stage noise, input-referred: " + ", ".join(f"{noise[s] * 1e6:.1f} uV" for s in noise))
 
     # model against the sixteen tracked samples of stage 1

@@ -83,13 +83,19 @@ So the wall time is now set by ff_cold: the convert bench there is the last
 of the rows to end, and the bias fault's model bench there is the last of
 the faults.
 
-The model bench now runs its comparator ramps and its noise deck beside its
-pipeline run, and the convert bench its comparator ramps beside its converter
-run (``characterise.concurrently``), one ngspice process each. At ff_cold,
-with other runs on the machine (``signoff sim``, 2026-12-24), the ramps and
-the noise deck took 36 s of the model bench's 8.0 minutes and now overlap its
-pipeline run, which takes the rest: the gain is small, and the CPU time is
-unchanged.
+Tried and not taken: the model bench running its comparator ramps and its
+noise deck beside its pipeline run, and the convert bench its comparator
+ramps beside its converter run, one ngspice process each (commit 3d56b0f).
+At ff_cold, with other runs on the machine (``signoff sim``, 2026-12-24),
+the ramps and the noise deck took 36 s of the model bench's 8.0 minutes. The
+clean-clone run of 3d56b0f (2026-12-25, 8 cores, nothing else on the machine)
+ended ``SIGNOFF PASS`` but took 33.8 minutes and 170.3 CPU-minutes (user
+10,106.8 s, system 112.4 s), against 32.6 and 161.3 for 51361e5: the faults
+ended 38 s sooner (669 s against 707), but the rows took 113 s longer (1,309 s
+against 1,196), where the extra processes start beside eight runs that already
+fill the cores. With no gain shown and more CPU time, the change was taken out
+again; the difference may be partly the scatter between runs, which was not
+measured.
 
 What bounds ff_cold, measured on the model bench's pipeline deck with ngspice's
 ``rusage`` (each alone on the machine, with the core, pairs and comparators
