@@ -94,8 +94,13 @@ ended ``SIGNOFF PASS`` but took 33.8 minutes and 170.3 CPU-minutes (user
 ended 38 s sooner (669 s against 707), but the rows took 113 s longer (1,309 s
 against 1,196), where the extra processes start beside eight runs that already
 fill the cores. With no gain shown and more CPU time, the change was taken out
-again; the difference may be partly the scatter between runs, which was not
-measured.
+again (commit 0c5f4d1, whose code is that of 51361e5). The clean-clone run of
+0c5f4d1 (2026-12-25, 8 cores, nothing else on the machine) ended ``SIGNOFF
+PASS`` in 36.6 minutes and 179.5 CPU-minutes (user 10,648.8 s, system 123.9 s;
+rows 1,374 s, faults 764 s): the same code as 51361e5 took 4 minutes and 18
+CPU-minutes more. The scatter between runs of one commit is thus at least
+that large, and the run of 3d56b0f lies inside it: the side-by-side decks
+showed neither a gain nor a loss.
 
 What bounds ff_cold, measured on the model bench's pipeline deck with ngspice's
 ``rusage`` (each alone on the machine, with the core, pairs and comparators

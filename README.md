@@ -83,15 +83,17 @@ ff_hot in both modes (design review R8 and R20).
 The four planted faults were caught.
 
 `signoff/pending` holds one line: CI's wall time. The clean-clone run of
-commit 51361e5 (2026-12-24), the first that runs the stability bench one
-stage configuration at a time and one simulation a core, took 32.6 minutes
-on 8 cores, against the specification's aim of 30 minutes, and 161.3
-CPU-minutes (user plus system time), within the project's budget of 180.
-The converter's rows took 19.9 minutes, bounded by the convert bench at
-ff_cold (18.9), and its three faults 11.8 minutes, bounded by the bias
-fault's model benches. The runs before it, four simulations at a time, took
-64.5 to 69.0 minutes and 178.7 to 188.4 CPU-minutes (design review R3 and
-R22).
+commit 0c5f4d1 (2026-12-25, 8 cores, one simulation a core) ended `SIGNOFF
+PASS` for all four configurations in 36.6 minutes, against the
+specification's aim of 30 minutes, and 179.5 CPU-minutes (user plus system
+time), within the project's budget of 180. The same code in commit 51361e5
+(2026-12-24), the first that ran the stability bench one stage
+configuration at a time, took 32.6 minutes and 161.3 CPU-minutes, so runs of
+one commit scatter by at least that much. The converter's rows take 20 to 23
+minutes, bounded by the convert bench at ff_cold, and its three faults 11 to
+13, bounded by the bias fault's model benches. The runs before, four
+simulations at a time, took 64.5 to 69.0 minutes and 178.7 to 188.4
+CPU-minutes (design review R3 and R22).
 
 ## Layout
 
