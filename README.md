@@ -90,8 +90,9 @@ time), within the project's budget of 180. The same code in commit 51361e5
 (2026-12-24), the first that ran the stability bench one stage
 configuration at a time, took 32.6 minutes and 161.3 CPU-minutes, so runs of
 one commit scatter by at least that much. The converter's rows take 20 to 23
-minutes, bounded by the convert bench at ff_cold, and its three faults 11 to
-13, bounded by the bias fault's model benches. The runs before, four
+minutes, bounded by the convert bench at ff_cold (18.9 and 21.6 minutes in
+the two runs), and its three faults 11 to 13, bounded by the bias fault's
+model bench at ff_cold (8.4 and 8.3). The runs before, four
 simulations at a time, took 64.5 to 69.0 minutes and 178.7 to 188.4
 CPU-minutes (design review R3 and R22).
 
