@@ -62,8 +62,9 @@ minutes and the convert bench's sum from 75 to 64 minutes.
 
 The clean-clone run of 51361e5 (2026-12-24, 8 cores, eight simulations at a
 time) took 32.6 minutes and 161.3 CPU-minutes (user 9545.7 s, system
-132.2 s), every configuration SIGNOFF PASS. Eight at a time cost no CPU
-time over four: the run before, of 6792f72 with four at a time, took 188.4.
+132.2 s), every configuration SIGNOFF PASS. The run before, of 6792f72 with
+four at a time, took 188.4; with the scatter between runs of one commit found
+below (18 CPU-minutes), eight at a time showed no CPU cost over four.
 By run folder (first to last file written):
 
 ========================================  ===============================================
@@ -103,8 +104,9 @@ that large, and the run of 3d56b0f lies inside it: the side-by-side decks
 showed neither a gain nor a loss.
 
 What bounds ff_cold, measured on the model bench's pipeline deck with ngspice's
-``rusage`` (each alone on the machine, with the core, pairs and comparators
-extracted): 8,916 accepted and 1,540 rejected time points and 86,614 Newton
+``rusage`` (the decks of ``signoff run`` at commit 66de483 on the branch named
+below, with the core, pairs and comparators extracted, each rerun alone on the
+machine, 2026-12-25): 8,916 accepted and 1,540 rejected time points and 86,614 Newton
 iterations at ff_cold, 8.3 a time point, against 7,176, 1,207 and 41,346 at tt,
 4.9 a time point; 481 s against 252 s. Loading the devices takes 78% of the
 time at ff_cold and 76% at tt.
@@ -113,7 +115,7 @@ The drawn pair and comparator in every converter bench, tried and not landed
 -----------------------------------------------------------------------------
 
 The issue that draws the pair and the comparator into the converter's benches
-was built on the branch ``blocks`` (commits 95bde1f to 50a39ab). Every row
+was built on the branch ``blocks`` (commits 95bde1f to 907434c). Every row
 held at every corner there, and the over-range record was renewed with the
 three drawn blocks (design review R22 to R24 on that branch). Its clean-clone
 ``.ci/run`` (commit 37f92c5, 2026-12-25, 8 cores) ended ``SIGNOFF PASS`` for
@@ -128,7 +130,8 @@ The extraction itself costs the converter benches about a fifth: the convert
 deck cut to 14 clocks at tt, four variants side by side, took 200.6 s with the
 core, pairs and comparators extracted, 183.0 s with the comparators from their
 schematic, 187.2 s with the pairs from theirs, and 164.0 s with both from
-their schematics (2026-12-25). The stability bench holds a third amplifier per
+their schematics (the convert deck of the clean-clone run of 37f92c5 with its
+cell netlist edited, ngspice, 2026-12-25). The stability bench holds a third amplifier per
 stage of the pair (the schematic reference of design review R23).
 
 A CI of 230.9 CPU-minutes is over the project's budget of 180 and close to the
