@@ -273,8 +273,9 @@ six more cases (R13 to R18).
 
 The drawn core, runs of the landed tree with DC levels and an input sequence
 kept outside the project, and transistor tone runs raised four more cases
-that this step mends (R19 to R21 and R25). R22 to R24 concern the drawing of
-the pair and are taken up with it.
+that this step mends (R19 to R21 and R25); the comparators run on the
+converter's ladder raised one that the documents state (R26). R22 to R24
+concern the drawing of the pair and are taken up with it.
 
 .. list-table::
    :header-rows: 1
@@ -374,3 +375,11 @@ the pair and are taken up with it.
        changed, 47.05 dB at ff_hot in the slow mode; three attempts in
        ``doc/attempts/tone_ff_hot_slow.rst``). In CI the model's sndr
        row gives 48.88 to 49.81 dB (clean-clone run of f238025).
+   * - R26
+     - Comparators strobing together pull the ladder's taps, moving every
+       threshold toward zero, the flash's most; the model's one common
+       offset omits this.
+     - minor
+     - Datasheet and README say the converter's DNL and SNDR can be worse
+       than the model's.
+     - None.

@@ -67,6 +67,13 @@ every corner, the ports, timing and the records outside CI.
 | hold_slack_slow | ≥ 0 ns | 0.267 ns | kit's slow Liberty corner | OpenROAD flow |
 | hold_slack_fast | ≥ 0 ns | 0.160 ns | kit's fast Liberty corner | OpenROAD flow |
 
+The sndr and dnl rows come from the model, which places each comparator
+threshold at its nominal value on the ladder plus one common offset,
+measured with a single comparator on the ladder. In the converter the
+comparators that strobe together pull the ladder's taps and move every
+threshold toward zero, the flash's outer thresholds most, which the model
+leaves out, so the converter's DNL and SNDR can be worse than these figures.
+
 The project's own rows hold the margins beyond the specification: stage 1's
 residue error at most 0.2 LSB (worst 0.157 LSB at ff_hot), amplifier 1's
 stage 1 phase margin on the extracted core alone at least 60° (worst 68.1°

@@ -107,6 +107,14 @@ gain are:
 | INL after offset and gain (LSB) | 0.086 | 0.077 | 0.084 | 0.075 | 0.134 |
 | DNL after offset and gain (LSB) | 0.094 | 0.062 | 0.062 | 0.094 | 0.188 |
 
+Both DNL rows above, and the SNDR row, come from models that place each
+comparator threshold at its nominal value on the ladder plus one common
+offset, measured with a single comparator on the ladder (see Model). In the
+converter the comparators that strobe together pull the ladder's taps and
+move every threshold toward zero, the flash's outer thresholds most, which
+these models leave out, so the converter's DNL and SNDR can be worse than
+these figures.
+
 The model's parameters at each corner, as the model bench fitted them:
 
 | Parameter | tt | ss_hot | ss_cold | ff_cold | ff_hot |
@@ -218,7 +226,13 @@ previous sample), that the stage keeps. An even stage's amplifier last held
 that stage's own input, which g already holds, so its carry is zero. Stage 1 samples
 v = vin - t(vin) dvin/dt, where the tracking delay t is a quadratic in the
 input level. Each comparator trips at its threshold plus an offset and a
-memory term that follows its last decision. A differential residue
+memory term that follows its last decision. The model places each
+threshold, the flash's included, at its nominal value on the ladder plus
+one common offset, measured with a single comparator on the ladder. In the
+converter the comparators that strobe together pull the ladder's taps and
+move every threshold toward zero, the flash's outer thresholds most, which
+the model leaves out, so the converter's DNL and SNDR can be worse than the
+model's figures. A differential residue
 saturates at ±(vdd - 50 mV). Thermal noise is a seeded Gaussian value a sample at
 each stage's input, whose size is an estimate from `.noise` of the sampling
 network and the amplifier in each phase's configuration. It is an estimate,
