@@ -96,9 +96,12 @@ specification's aim of 30 minutes, and 179.5 CPU-minutes (user plus system
 time), within the project's budget of 180. The same code in commit 51361e5
 (2026-12-24), the first that ran the stability bench one stage
 configuration at a time, took 32.6 minutes and 161.3 CPU-minutes, so runs of
-one commit scatter by at least that much. The converter's rows take 20 to 23
-minutes, bounded by the convert bench at ff_cold (18.9 and 21.6 minutes in
-the two runs), and its three faults 11 to 13, bounded by the bias fault's
+one commit scatter by at least that much. The clean-clone run of commit
+0d00012 (2026-12-25), the same code with documents only on top, took 56.7
+minutes and 256.1 CPU-minutes on a later session's machine, over that
+budget. In the first two runs the converter's rows took 20 to 23
+minutes, bounded by the convert bench at ff_cold (18.9 and 21.6 minutes),
+and its three faults 11 to 13, bounded by the bias fault's
 model bench at ff_cold (8.4 and 8.3). The runs before, four
 simulations at a time, took 64.5 to 69.0 minutes and 178.7 to 188.4
 CPU-minutes (design review R3 and R22).
