@@ -103,15 +103,15 @@ CPU-minutes more. The scatter between runs of one commit is thus at least
 that large, and the run of 3d56b0f lies inside it: the side-by-side decks
 showed neither a gain nor a loss.
 
-The clean-clone run of 0d00012 (2026-12-25, 8 cores, nothing else on the
-machine, a later session's machine), whose code is that of 0c5f4d1 with
-documents only on top, ended ``SIGNOFF PASS`` but took 56.7 minutes and
-256.1 CPU-minutes (user 15,209.2 s, system 157.8 s; rows 1,994 s, faults
-1,337 s), over the project's budget of 180 CPU-minutes. The model bench's
-stage deck at tt from that run, rerun alone on the same machine, took 309 s
-of user time, against 252 s on the earlier machine for the branch's deck
-below, which holds the pairs and comparators extracted as well. With the code unchanged, the machine set the difference, so
-CI's CPU time on a machine of this kind can exceed the budget by 40%.
+The clean-clone run of 0d00012 (2026-12-25, 8 cores, nothing else running,
+on a later session's machine), whose code is that of 0c5f4d1 with documents
+only on top, ended ``SIGNOFF PASS`` but took 56.7 minutes and 256.1
+CPU-minutes (user 15,209.2 s, system 157.8 s; rows 1,994 s, faults
+1,337 s), 42% over the project's budget of 180 CPU-minutes. The model
+bench's stage deck at tt from that run (extracted core), rerun alone on the
+same machine, took 309 s of user time, against 252 s on the earlier machine
+for the branch's heavier deck below. With the code unchanged, the machine
+set the difference.
 
 What bounds ff_cold, measured on the model bench's pipeline deck with ngspice's
 ``rusage`` (the decks of ``signoff run`` at commit 66de483 on the branch named

@@ -107,13 +107,9 @@ gain are:
 | INL after offset and gain (LSB) | 0.086 | 0.077 | 0.084 | 0.075 | 0.134 |
 | DNL after offset and gain (LSB) | 0.094 | 0.062 | 0.062 | 0.094 | 0.188 |
 
-Both DNL rows above, and the SNDR row, come from models that place each
-comparator threshold at its nominal value on the ladder plus one common
-offset, measured with a single comparator on the ladder (see Model). In the
-converter the comparators that strobe together pull the ladder's taps and
-move every threshold toward zero, the flash's outer thresholds most, which
-these models leave out, so the converter's DNL and SNDR can be worse than
-these figures.
+Both DNL rows above, and the SNDR row, come from models that leave out the
+comparators' pull on the ladder's taps (see Model), so the converter's DNL
+and SNDR can be worse than these figures.
 
 The model's parameters at each corner, as the model bench fitted them:
 
